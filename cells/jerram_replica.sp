@@ -1,0 +1,40 @@
+* jerram_replica: the replica column's periphery; it times the read sense.
+*   Its 16 cells are the 17th column of jerram_array (k = 2 of them hard-wired to
+*   discharge RBL_REP, 14 storing the non-discharging value). On a read, RCLK fires the
+*   replica RWL driver, an exact copy of a row decoder's NAND3 and RWL inverter (the two
+*   address inputs tied high), into RWL_REP, which in the array runs the full row and then
+*   up the replica column, so it arrives no earlier than the far end of a real row. The two
+*   cells pull RBL_REP down against the same precharge and keeper as a data column; the
+*   detector is an instance of jerram_sense itself (the data sense inverter, same size and
+*   trip, so a supply step moves both trips alike), and DONE is its SO through two
+*   inverters.
+*   Margin comes only from k and the added load: DONE must come after a -3 sigma data
+*   cell's RBL crossed its trip, by >= 20% of that RBL phase (mean - 3 sigma, sf/ss -40 C,
+*   1.08 V less 60 mV). With k = 2 the replica needs about four times a data RBL's load
+*   for that (t_rep = C_rep / (2 I) against C_rbl / (0.6 I) for a -3 sigma cell, times
+*   1.2): C_add ~ 3 x C_rbl, from the kit's MIM capacitor.
+*   Ports: RCLK PRE_B RWL_REP RBL_REP DONE VDD VSS.
+*   Sized at: ss 1.08 V -40 C (first cut; the mismatch row that holds the 20% rule is not
+*   built yet). Figures: datasheet (macro_rw and read_access benches, schematic).
+.subckt jerram_replica RCLK PRE_B RWL_REP RBL_REP DONE VDD VSS
+* ---- replica RWL driver: a copy of jerram_rowdec's RWL NAND3 + inverter ----
+xmp_rn_a rwl_n RCLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy of the row NAND3 (phase input)
+xmp_rn_b rwl_n VDD  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy; address input tied high (off), its drain load kept
+xmp_rn_c rwl_n VDD  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy; address input tied high
+xmn_rn_a rwl_n RCLK rn_m1 VSS sg13_lv_nmos w=0.90u l=0.13u ad=0.306p as=0.171p pd=2.48u ps=1.28u ; copy of the row NAND3's stack (phase at the top)
+xmn_rn_b rn_m1 VDD  rn_m2 VSS sg13_lv_nmos w=0.90u l=0.13u ad=0.171p as=0.171p pd=1.28u ps=1.28u ; copy; gate tied high
+xmn_rn_c rn_m2 VDD  VSS   VSS sg13_lv_nmos w=0.90u l=0.13u ad=0.171p as=0.306p pd=1.28u ps=2.48u ; copy; gate tied high
+xmp_rd   RWL_REP rwl_n VDD VDD sg13_lv_pmos w=3.00u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of the row's RWL driver
+xmn_rd   RWL_REP rwl_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; copy of the row's RWL driver
+* ---- precharge and keeper: the data column's own block ----
+xpre  PRE_B RBL_REP VDD VDD so_rep VDD VSS jerram_pre                     ; same block as a data column; its write-bitline devices idle (both ends at VDD)
+* ---- detector: the data sense itself (latch closed, DOUT unused) ----
+xdet  RBL_REP VSS VDD so_rep dout_nc VDD VSS jerram_sense                  ; exact copy of the data sense inverter: same trip, same VDD tracking
+* ---- DONE buffer: two inverters; DONE drives the control's SAE gate and delay line ----
+xmp_d1 done_n so_rep VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; small: SO's load stays close to a data column's
+xmn_d1 done_n so_rep VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; P/N 2:1
+xmp_d2 DONE done_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u     ; SAE NAND3, five delay stages and ~70 um of wire, ~15 fF
+xmn_d2 DONE done_n VSS VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u     ; P/N 2:1
+* ---- added replica load: the kit's MIM capacitor ----
+xcadd RBL_REP VSS cap_cmim w=4.8u l=4.8u                                   ; ~36 fF (1.5 fF/um2): about 3x a data RBL, for the 20% rule with k = 2
+.ends jerram_replica
