@@ -18,6 +18,7 @@ rwwl  vwl_s  wwl  100                ; write wordline off, through the driver's 
 rrwl  vwl_s  rwl  100                ; read wordline off
 
 xcell wwl rwl wbl wblb rbl vdd 0 jerram_cell
+.save v(xcell.q) v(xcell.qb) v(vdd)
 
 * forcing sources onto the storage nodes; the idle one is opened by raising its resistor
 vfq   fq  0 dc 0

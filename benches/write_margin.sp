@@ -1,8 +1,10 @@
 * write_margin: write-wordline margin of one jerram_cell, VDD - V(WWL) at the flip, both directions
 * WBL/WBLB at write levels (one at VSS, the other at VDD), RWL = 0, RBL at VDD; the cell starts
 * in the state opposite to the data (.ic), then WWL ramps quasi-statically from 0 to VDD in
-* 1 us (2 mV/ns, TMAX 1 ns). The flip is where V(Q) and V(QB) cross. Run 1 writes Q = 0 over
+* 1 us (about 1 mV/ns). The flip is where V(Q) and V(QB) cross. Run 1 writes Q = 0 over
 * a stored 1 (wr1 = 0), run 2 writes Q = 1 over a stored 0 (wr1 = 1, alterparam and reset).
+* TMAX is 0.1 ns: with 1 ns the solver stepped ~250 ps into the flip's regeneration and
+* stopped on 'timestep too small' in about one run in 300.
 * Prints wm0_mv, wm1_mv and the worse, wm_mv. A cell that never flips fails its measure and
 * voids the run, and an ngspice error stops it, so no figure can be left from a run before.
 
@@ -25,6 +27,7 @@ vwwl  wwl_s  0 pwl(0 0 20n 0 1020n {vdd} 1100n {vdd})
 rwwl  wwl_s  wwl  100                ; wordline driver's on-resistance
 
 xcell wwl rwl wbl wblb rbl vdd 0 jerram_cell
+.save v(xcell.q) v(xcell.qb) v(wwl)
 
 * start in the stored state opposite to the data to be written
 .ic v(xcell.q)={(1-wr1)*vdd} v(xcell.qb)={wr1*vdd}
@@ -36,7 +39,7 @@ set num_threads=1
 set wm0 = -9999
 set wm1 = -9999
 * --- run 1: write 0 over a stored 1 (Q falls) ---
-tran 1n 1100n 0 1n
+tran 1n 1100n 0 0.1n
 let dq = v(xcell.q) - v(xcell.qb)
 * the flip: Q falls through QB, only after WWL has started to rise
 meas tran t_flip0 when dq=0 fall=1 from=20n
@@ -51,10 +54,13 @@ end
 * --- run 2: write 1 over a stored 0 (Q rises) ---
 alterparam wr1 = 1
 reset
-tran 1n 1100n 0 1n
+tran 1n 1100n 0 0.1n
 let dq = v(xcell.q) - v(xcell.qb)
+* the flip: Q rises through QB, only after WWL has started to rise
 meas tran t_flip1 when dq=0 rise=1 from=20n
+* the wordline voltage at the flip
 meas tran v_wwl1 find v(wwl) at=t_flip1
+* Q at the end of the ramp: the write held
 meas tran q_end1 find v(xcell.q) at=1100n
 if q_end1 > 0.9 * vdd_c
   let m1 = (vdd_c - v_wwl1) * 1000

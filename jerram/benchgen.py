@@ -229,6 +229,7 @@ def strobe_control(cycles, tmeas_from_ns):
     s.append("let bit_errors = 0")
     s.append("let bits_checked = 0")
     s.append("let extra = 0")
+    s.append("let rw = vector(nreads) * 0")
     s.append(f"let i0 = floor(mean(time lt {tmeas_from_ns}n) * length(time))")
     s.append("let npts = length(time)")
     s.append("let nm1 = npts - 1")
@@ -246,6 +247,8 @@ def strobe_control(cycles, tmeas_from_ns):
             s.append("  let sv = w[$&its]")
             s.append("  let bit_errors = bit_errors + ex[k] * (sv lt vhi) + (1 - ex[k]) * (sv gt vlo)")
             s.append("  let bits_checked = bits_checked + 1")
+            if j == 0:
+                s.append(f"  let rw[k] = rw[k] + (sv gt vmid) * {1 << b}")
         s.append("  let k = k + 1")
         s.append("end")
         # transitions of DOUT from tmeas_from on, against the changes the reads ask for
@@ -263,6 +266,13 @@ def strobe_control(cycles, tmeas_from_ns):
         s.append("if ncross > nexp")
         s.append("  let extra = extra + ncross - nexp")
         s.append("end")
+    s.append("* each read's word at the 6.0 ns strobe (decimal), for the datasheet's demo table")
+    ri = 0
+    for k, c in enumerate(cycles):
+        if c.op == "r":
+            s.append(f"let wk = rw[{ri}]")
+            s.append(f'echo "read at {rise_ns(k):.0f} ns: address {c.addr}, expected {exp[ri]}, read $&wk"')
+            ri += 1
     s.append("let dout_extra_transitions = extra")
     s.append('echo "bit_errors = $&bit_errors"')
     s.append('echo "bits_checked = $&bits_checked"')
