@@ -17,15 +17,15 @@
 *   Sized at: ss 1.08 V -40 C (first cut; the mismatch row that holds the 20% rule is not
 *   built yet). Figures: datasheet (macro_rw and read_access benches, schematic).
 .subckt jerram_replica RCLK PRE_B RWL_REP RBL_REP DONE VDD VSS
-* ---- replica RWL driver: a copy of jerram_rowdec's RWL NAND3 + inverter ----
-xmp_rn_a rwl_n RCLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy of the row NAND3 (phase input)
-xmp_rn_b rwl_n VDD  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy; address input tied high (off), its drain load kept
-xmp_rn_c rwl_n VDD  VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy; address input tied high
-xmn_rn_a rwl_n RCLK rn_m1 VSS sg13_lv_nmos w=0.90u l=0.13u ad=0.306p as=0.171p pd=2.48u ps=1.28u ; copy of the row NAND3's stack (phase at the top)
-xmn_rn_b rn_m1 VDD  rn_m2 VSS sg13_lv_nmos w=0.90u l=0.13u ad=0.171p as=0.171p pd=1.28u ps=1.28u ; copy; gate tied high
-xmn_rn_c rn_m2 VDD  VSS   VSS sg13_lv_nmos w=0.90u l=0.13u ad=0.171p as=0.306p pd=1.28u ps=2.48u ; copy; gate tied high
-xmp_rd   RWL_REP rwl_n VDD VDD sg13_lv_pmos w=3.00u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; copy of the row's RWL driver
-xmn_rd   RWL_REP rwl_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; copy of the row's RWL driver
+* ---- replica RWL driver: an exact copy of jerram_rowdec's RWL NAND3 + inverter ----
+xmp_rn_c rwl_n RCLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   ; copy of the row NAND3's phase P
+xmp_rn_l rwl_n VDD  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy; pre_lo input tied high (off), its drain load kept
+xmp_rn_h rwl_n VDD  VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; copy; pre_hi input tied high
+xmn_rn_c rwl_n RCLK rn_m1 VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.266p pd=3.48u ps=1.78u ; copy of the row NAND3's stack (phase at the top)
+xmn_rn_l rn_m1 VDD  rn_m2 VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.266p as=0.266p pd=1.78u ps=1.78u ; copy; gate tied high
+xmn_rn_h rn_m2 VDD  VSS   VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.266p as=0.476p pd=1.78u ps=3.48u ; copy; gate tied high
+xmp_rd   RWL_REP rwl_n VDD VDD sg13_lv_pmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; copy of the row's RWL driver P
+xmn_rd   RWL_REP rwl_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u ; copy of the row's RWL driver N
 * ---- precharge and keeper: the data column's own block ----
 xpre  PRE_B RBL_REP VDD VDD so_rep VDD VSS jerram_pre                     ; same block as a data column; its write-bitline devices idle (both ends at VDD)
 * ---- detector: the data sense itself (latch closed, DOUT unused) ----

@@ -333,8 +333,9 @@ set num_threads=1
 let vhi = 0.7 * vdd_c
 let vlo = 0.3 * vdd_c
 let vmid = 0.5 * vdd_c
-* step limit 50 ps: edges are 100 ps and the read path's fastest nodes ~50 ps
-tran 10p {t_end:.1f}n 0 50p
+* step limit 100 ps (the truncation-error control takes finer steps on every edge);
+* KLU and the step limit set the cost, about 1.5 s a simulated ns at tt (README)
+tran 10p {t_end:.1f}n 0 100p
 {strobe_control(cyc, T0_NS - 1.0)}
 .endc
 .end
@@ -396,13 +397,12 @@ vpin_col   vdd vdd_col   0
 
 {chr(10).join(meas)}
 .meas tran tworst param='{expr_max}'
+.meas tran t_access_ns param='tworst*1e9'
 .save v(clk) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8)
 .save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 set num_threads=1
 tran 10p {t_end:.1f}n 0 50p
-let t_access_ns = (tworst) * 1e9
-echo "t_access_ns = $&t_access_ns"
 .endc
 .end
 """
@@ -451,7 +451,8 @@ vpin_col   vdd vdd_col   0
 .save i(vsup) i(vpin_ctrl) i(vpin_row) i(vpin_array) i(vpin_col) v(dout0)
 .control
 set num_threads=1
-tran 10p {t_end:.1f}n 0 50p
+* step limit 100 ps; the truncation-error control takes finer steps on every edge
+tran 10p {t_end:.1f}n 0 100p
 let avg_uw = -isup * vdd_c * 1e6
 let cycle_pj = avg_uw * {PERIOD_NS} * 1e-3
 let ctrl_uw = ictrl * vdd_c * 1e6
@@ -505,7 +506,8 @@ vpin_col   vdd vdd_col   0
 .save i(vsup) i(vpin_ctrl) i(vpin_row) i(vpin_array) i(vpin_col)
 .control
 set num_threads=1
-tran 10p {t_end:.1f}n 0 50p
+* step limit 200 ps: the writes only set the cells; the figure is a settled average
+tran 10p {t_end:.1f}n 0 200p
 let idd_ua = -isup * 1e6
 let idd_ctrl_ua = ictrl * 1e6
 let idd_row_ua = irow * 1e6
@@ -579,8 +581,9 @@ rsup vdd_s vdd {R_SUP_OHM}
 .save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 set num_threads=1
-* step limit 1 ns on the ramp would miss a wordline pulse: keep 100 ps throughout
-tran 10p {t_end:.1f}n 0 100p
+* step limit 1 ns on the ramp and the settle (the truncation-error control takes finer
+* steps wherever a node moves, on the ramp too)
+tran 100p {t_end:.1f}n 0 1n
 {chr(10).join(ctl)}
 .endc
 .end
