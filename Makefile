@@ -19,7 +19,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $$(nproc) $$c; done
 
 check: test signoff
 

@@ -9,13 +9,17 @@
 *   trip, so a supply step moves both trips alike), and DONE is its SO through two
 *   inverters.
 *   Margin comes only from k and the added load: DONE must come after a -3 sigma data
-*   cell's RBL crossed its trip, by >= 20% of that RBL phase (mean - 3 sigma, sf/ss -40 C,
-*   1.08 V less 60 mV). With k = 2 the replica needs about four times a data RBL's load
-*   for that (t_rep = C_rep / (2 I) against C_rbl / (0.6 I) for a -3 sigma cell, times
-*   1.2): C_add ~ 3 x C_rbl, from the kit's MIM capacitor.
+*   cell's RBL crossed its trip, by >= 20% of that RBL phase, measured from DONE (not
+*   from SAE's fall): margin_pct = (t_DONE - t_trip) / (t_trip - t_RWL) >= 20 at mean -
+*   3 sigma, sf/ss -40 C, 1.08 V less 60 mV; the margin to SAE's fall is a second
+*   figure. With k = 2: t_rep = C_rep / (2 I) against C_rbl / (0.85 I) for a -3 sigma
+*   cell, times 1.2, so C_rep >= 2.8 C_rbl; the added load is the kit's MIM capacitor.
 *   Ports: RCLK PRE_B RWL_REP RBL_REP DONE VDD VSS.
-*   Sized at: ss 1.08 V -40 C (first cut; the mismatch row that holds the 20% rule is not
-*   built yet). Figures: datasheet (macro_rw and read_access benches, schematic).
+*   Sized at: ss 1.08 V -40 C from the cell's read current (43.4 uA nominal, about 37 uA
+*   at -3 sigma, one-cell scratch bench) and a data RBL of about 20 fF: C_add = 36 fF
+*   makes C_rep about 2.8 C_rbl, at the rule's edge by this estimate (t_rep / t_data
+*   about 1.4 nominal). First cut: the mismatch row that holds the 20% rule
+*   (read_margin) is not built yet, and C_add is to be set by it.
 .subckt jerram_replica RCLK PRE_B RWL_REP RBL_REP DONE VDD VSS
 * ---- replica RWL driver: an exact copy of jerram_rowdec's RWL NAND3 + inverter ----
 xmp_rn_c rwl_n RCLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u   ; copy of the row NAND3's phase P

@@ -333,9 +333,9 @@ set num_threads=1
 let vhi = 0.7 * vdd_c
 let vlo = 0.3 * vdd_c
 let vmid = 0.5 * vdd_c
-* step limit 100 ps (the truncation-error control takes finer steps on every edge);
-* KLU and the step limit set the cost, about 1.5 s a simulated ns at tt (README)
-tran 10p {t_end:.1f}n 0 100p
+* step limit 50 ps (the truncation-error control takes finer steps on every edge); a
+* 100 ps limit stopped once on "timestep too small" (notes/sim-gear-timestep.md)
+tran 10p {t_end:.1f}n 0 50p
 {strobe_control(cyc, T0_NS - 1.0)}
 .endc
 .end

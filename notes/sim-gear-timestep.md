@@ -1,14 +1,18 @@
-# Whole-macro transients stopped with "timestep too small" under gear
+# Whole-macro transients stopped with "timestep too small"
 
 Seen: macro_rw at tt with method=gear and KLU stopped at 91 ns and at 171 ns ("trouble
 with node vdd", timestep 1e-22), so the run printed strobes of a waveform that had
-ended: every read read back 0xFFFF (282 bit errors). read_access with a 1 ns step
-limit stopped the same way under gear and under trap.
-Cause: a numerical failure of the solver on the full macro with PSP devices at a
-write's edges, not a circuit fault: the same circuit runs through under trap, and
-under gear with reltol 1e-4, which costs 1.7x the time (read_access at tt: 1.656 ns
-gear 1e-4, 1.665 ns trap, 600 s against 358 s).
-Fix: [spice] options method=trap klu for every bench (KLU alone cut a 30 ns run from
-240 s to 72 s against Sparse 1.3), step limits of 50 to 100 ps kept. A run that stops
-early prints nothing that passes: the strobes read the last point, so a future
-abort shows as bit errors, and signoff voids a run with an ngspice error.
+ended: every read read back 0xFFFF (282 bit errors). read_access with a 1 ns step limit
+stopped the same way under gear and under trap. With method=trap, reltol 1e-3 and a
+100 ps step limit, macro_rw at 120 mV ran through at tt (0 bit errors) but the 200 mV
+stretch run stopped at 311 ns, again at node vdd, about 1 ns after a write's CLK rise.
+Cause: a numerical failure of the solver on the full macro with PSP devices at the end
+of a write (the wordline kicks above VDD as it falls), at the supply node, which has
+no capacitance of its own: the same circuit runs through with tighter settings, and a
+1 pF capacitor on that node made it fail sooner (11 ns).
+Fix: [spice] options method=trap reltol=1e-4 klu, and a 50 ps step limit in macro_rw.
+Each alone carried the 200 mV run past 311 ns (tt, first 330 ns: 760 s with reltol
+1e-4, 645 s with the 50 ps limit; KLU alone cut a 30 ns run from 240 s to 72 s against
+Sparse 1.3). read_access at tt agrees within 9 ps between gear reltol 1e-4 (1.656 ns)
+and trap (1.665 ns). A run that stops early passes nothing: signoff voids a run with an
+ngspice error, and the strobes would read the last point as bit errors.
