@@ -42,6 +42,17 @@ def ports():
     return buses
 
 
+
+def ladder(start, nodes, r_ohm, c_ff):
+    """R-C segments: from start through each node in turn, a resistor into the node and
+    a capacitor from the node to VSS; each element is named after its node."""
+    out, prev = [], start
+    for node in nodes:
+        out.append(f"r{node} {prev} {node} {r_ohm:g}")
+        out.append(f"c{node} {node} VSS {c_ff:g}f")
+        prev = node
+    return out
+
 def wrap(words, first):
     lines, line = [], first
     for word in words:
@@ -73,40 +84,16 @@ def netlist():
     out.append(f"* wordlines: {COLS + 1} segments of {PITCH_X_UM} um ({rseg_x:g} ohm, {cseg_x:g} fF) from the driver")
     for kind in ("wwl", "rwl"):
         for r in range(ROWS):
-            prev = f"{kind.upper()}{r}"
-            for c in range(COLS + 1):
-                node = f"{kind}{r}_{c}"
-                out.append(f"r{node} {prev} {node} {rseg_x:g}")
-                out.append(f"c{node} {node} VSS {cseg_x:g}f")
-                prev = node
+            out += ladder(f"{kind.upper()}{r}", [f"{kind}{r}_{c}" for c in range(COLS + 1)], rseg_x, cseg_x)
     out.append(f"* bitlines: {ROWS} segments of {PITCH_Y_UM} um ({rseg_y:g} ohm, {cseg_y:g} fF) from the periphery")
     for kind in ("wbl", "wblb", "rbl"):
         for c in range(COLS):
-            prev = f"{kind.upper()}{c}"
-            for r in range(ROWS):
-                node = f"{kind}{c}_{r}"
-                out.append(f"r{node} {prev} {node} {rseg_y:g}")
-                out.append(f"c{node} {node} VSS {cseg_y:g}f")
-                prev = node
+            out += ladder(f"{kind.upper()}{c}", [f"{kind}{c}_{r}" for r in range(ROWS)], rseg_y, cseg_y)
     out.append(f"* replica wordline: the full row ({COLS + 1} segments), then up the replica column ({ROWS} segments)")
-    prev = "RWL_REP"
-    for c in range(COLS + 1):
-        node = f"rwlrep_h{c}"
-        out.append(f"r{node} {prev} {node} {rseg_x:g}")
-        out.append(f"c{node} {node} VSS {cseg_x:g}f")
-        prev = node
-    for r in range(ROWS):
-        node = f"rwlrep_v{r}"
-        out.append(f"r{node} {prev} {node} {rseg_y:g}")
-        out.append(f"c{node} {node} VSS {cseg_y:g}f")
-        prev = node
+    out += ladder("RWL_REP", [f"rwlrep_h{c}" for c in range(COLS + 1)], rseg_x, cseg_x)
+    out += ladder(f"rwlrep_h{COLS}", [f"rwlrep_v{r}" for r in range(ROWS)], rseg_y, cseg_y)
     out.append("* replica bitline: as a data column")
-    prev = "RBL_REP"
-    for r in range(ROWS):
-        node = f"rblrep_{r}"
-        out.append(f"r{node} {prev} {node} {rseg_y:g}")
-        out.append(f"c{node} {node} VSS {cseg_y:g}f")
-        prev = node
+    out += ladder("RBL_REP", [f"rblrep_{r}" for r in range(ROWS)], rseg_y, cseg_y)
     out.append(".ends jerram_array")
     return "\n".join(out) + "\n"
 

@@ -212,6 +212,27 @@ def stimulus(cycles, t_end_ns, vhigh="{vdd}", t0=T0_NS, ramp_ns=0.0):
 CORE_INCLUDE = ".include $ROOT/cells/jerram_core.sp"
 
 
+def core_on_supply(disturb, csparam=True):
+    """The core on its supply: the corner's VDD through 2 ohm (and the disturbance),
+    one node feeding the four supply pins each through its own 0 V source."""
+    lines = [".csparam vdd_c = {vdd}"] if csparam else []
+    lines += [CORE_INCLUDE, "", supply_lines(disturb)]
+    for blk in ("ctrl", "row", "array", "col"):
+        pad = " " * (5 - len(blk))
+        lines.append(f"vpin_{blk}{pad} vdd vdd_{blk}{pad} 0")
+    lines.append(core_instance(["vdd_ctrl", "vdd_row", "vdd_array", "vdd_col"]))
+    return "\n".join(lines)
+
+
+def block_means(t_from, t_to):
+    """meas lines: the mean current of the supply and of each block's pin over a window."""
+    out = []
+    for name, src in (("isup", "vsup"), ("ictrl", "vpin_ctrl"), ("irow", "vpin_row"),
+                      ("iarray", "vpin_array"), ("icol", "vpin_col")):
+        out.append(f"meas tran {name} avg i({src}) from={t_from:.1f}n to={t_to:.1f}n")
+    return "\n".join(out)
+
+
 def bits_of(w):
     return [(w >> b) & 1 for b in range(BITS)]
 
@@ -316,14 +337,7 @@ def macro_rw_deck():
 .param vdist = {VDIST_PP}
 .param tdist = 0
 .csparam vdd_c = {{vdd}}
-{CORE_INCLUDE}
-
-{supply_lines(True)}
-vpin_ctrl  vdd vdd_ctrl  0
-vpin_row   vdd vdd_row   0
-vpin_array vdd vdd_array 0
-vpin_col   vdd vdd_col   0
-{core_instance(["vdd_ctrl", "vdd_row", "vdd_array", "vdd_col"])}
+{core_on_supply(True, csparam=False)}
 {stimulus(cyc, t_end)}
 
 .save v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8)
@@ -384,15 +398,7 @@ def read_access_deck():
 *   the two measured reads. t_access_ns is the worst bit: CLK at the pin crossing VDD/2
 *   to DOUT crossing VDD/2 into 20 fF. Every one of the 32 edges must be found.
 *   The array is the schematic with estimated wire loads until it is drawn.
-.csparam vdd_c = {{vdd}}
-{CORE_INCLUDE}
-
-{supply_lines(False)}
-vpin_ctrl  vdd vdd_ctrl  0
-vpin_row   vdd vdd_row   0
-vpin_array vdd vdd_array 0
-vpin_col   vdd vdd_col   0
-{core_instance(["vdd_ctrl", "vdd_row", "vdd_array", "vdd_col"])}
+{core_on_supply(False)}
 {stimulus(cyc, t_end)}
 
 .save v(clk) v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8)
@@ -433,15 +439,7 @@ def power_deck():
 *   {HOLD_NS} ns after each rise. avg_uw is VDD times the mean supply current over the 20
 *   cycles ({t_from:.0f} to {t_to:.0f} ns), the pins' source power not included; the
 *   self-test controller is not part of this figure.
-.csparam vdd_c = {{vdd}}
-{CORE_INCLUDE}
-
-{supply_lines(False)}
-vpin_ctrl  vdd vdd_ctrl  0
-vpin_row   vdd vdd_row   0
-vpin_array vdd vdd_array 0
-vpin_col   vdd vdd_col   0
-{core_instance(["vdd_ctrl", "vdd_row", "vdd_array", "vdd_col"])}
+{core_on_supply(False)}
 {stimulus(cyc, t_end)}
 
 .save i(vsup) i(vpin_ctrl) i(vpin_row) i(vpin_array) i(vpin_col) v(dout0)
@@ -450,11 +448,7 @@ set num_threads=1
 * step limit 100 ps; the truncation-error control takes finer steps on every edge
 tran 10p {t_end:.1f}n 0 100p
 * mean supply current over the 20 measured cycles (the source's current is negative when it delivers)
-meas tran isup avg i(vsup) from={t_from:.1f}n to={t_to:.1f}n
-meas tran ictrl avg i(vpin_ctrl) from={t_from:.1f}n to={t_to:.1f}n
-meas tran irow avg i(vpin_row) from={t_from:.1f}n to={t_to:.1f}n
-meas tran iarray avg i(vpin_array) from={t_from:.1f}n to={t_to:.1f}n
-meas tran icol avg i(vpin_col) from={t_from:.1f}n to={t_to:.1f}n
+{block_means(t_from, t_to)}
 let avg_uw = -isup * vdd_c * 1e6
 let cycle_pj = avg_uw * {PERIOD_NS} * 1e-3
 let ctrl_uw = ictrl * vdd_c * 1e6
@@ -488,15 +482,7 @@ def standby_deck():
 *   through its own 0 V source: idd_ctrl_ua (test mux and control), idd_row_ua (decoder
 *   and wordline drivers), idd_array_ua (the 272 cells), idd_col_ua (16 columns and the
 *   replica periphery). The self-test controller is not built yet and not in idd_ua.
-.csparam vdd_c = {{vdd}}
-{CORE_INCLUDE}
-
-{supply_lines(False)}
-vpin_ctrl  vdd vdd_ctrl  0
-vpin_row   vdd vdd_row   0
-vpin_array vdd vdd_array 0
-vpin_col   vdd vdd_col   0
-{core_instance(["vdd_ctrl", "vdd_row", "vdd_array", "vdd_col"])}
+{core_on_supply(False)}
 {stimulus(cyc + [idle], t_end)}
 
 .save i(vsup) i(vpin_ctrl) i(vpin_row) i(vpin_array) i(vpin_col)
@@ -505,11 +491,7 @@ set num_threads=1
 * step limit 200 ps: the writes only set the cells; the figure is a settled average
 tran 10p {t_end:.1f}n 0 200p
 * mean currents over the last 100 ns of the stop
-meas tran isup avg i(vsup) from={t_from:.1f}n to={t_end:.1f}n
-meas tran ictrl avg i(vpin_ctrl) from={t_from:.1f}n to={t_end:.1f}n
-meas tran irow avg i(vpin_row) from={t_from:.1f}n to={t_end:.1f}n
-meas tran iarray avg i(vpin_array) from={t_from:.1f}n to={t_end:.1f}n
-meas tran icol avg i(vpin_col) from={t_from:.1f}n to={t_end:.1f}n
+{block_means(t_from, t_end)}
 let idd_ua = -isup * 1e6
 let idd_ctrl_ua = ictrl * 1e6
 let idd_row_ua = irow * 1e6
