@@ -1,6 +1,8 @@
 """make demo: runs macro_rw at the typical corner through signoff and prints, for each
 address, the word written and the word read back (from the deck's own strobes), then
-the bench's figures. The run's folder is build/demo.
+the bench's figures. signoff also runs the 200 mV stretch point of the same bench
+beside it (two runs, about 25 minutes); the table is from the 120 mV run. The run's
+folder is build/demo.
 
 Run: python3 -m jerram.demo
 """
@@ -19,7 +21,7 @@ FIGURE = re.compile(r"^(bit_errors|bits_checked|dout_extra_transitions)\s*=\s*(\
 def main():
     out = Path("build/demo")
     cmd = ["signoff", "sim", "signoff/jerram.toml", "macro_rw", "--corner", "tt",
-           "--samples", "0", "-j", "1", "--out", str(out)]
+           "--samples", "0", "-j", "2", "--out", str(out)]
     print("running:", " ".join(cmd), flush=True)
     res = subprocess.run(cmd, text=True, capture_output=True)
     print(res.stdout, end="")
@@ -33,10 +35,6 @@ def main():
     if len(reads) != len(bg.expected_reads(bg.macro_rw_cycles())):
         print(f"demo: found {len(reads)} read lines in {logs[0]}", file=sys.stderr)
         return 1
-    written = {}
-    for c in bg.macro_rw_cycles():
-        if c.op == "w" and c.addr not in written:
-            written[c.addr] = c.data
     print(f"\nmacro_rw at tt (schematic, run folder {logs[0].parent}):")
     print(" time ns  address  written  read    ")
     bad = 0
