@@ -565,9 +565,9 @@ rsup vdd_s vdd {R_SUP_OHM}
 .save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 set num_threads=1
-* step limit 1 ns on the ramp and the settle (the truncation-error control takes finer
-* steps wherever a node moves, on the ramp too)
-tran 100p {t_end:.1f}n 0 1n
+* step limit 100 ps throughout: with 1 ns on the ramp the solver stopped at ss -40 C
+* ("timestep too small" at 694 ns, notes/sim-gear-timestep.md)
+tran 100p {t_end:.1f}n 0 100p
 {chr(10).join(ctl)}
 .endc
 .end
