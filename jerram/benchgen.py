@@ -275,7 +275,8 @@ def strobe_control(cycles, tmeas_from_ns):
         # transitions of DOUT from tmeas_from on, against the changes the reads ask for
         s.append("let bw = w gt vmid")
         s.append("let dw = abs(bw[1,$&nm1] - bw[0,$&nm2])")
-        s.append("let ncross = mean(dw[$&i0,$&nm2]) * length(dw[$&i0,$&nm2])")
+        # mean times length is a float: round it to the count (it once left 1.8e-15)
+        s.append("let ncross = floor(mean(dw[$&i0,$&nm2]) * length(dw[$&i0,$&nm2]) + 0.5)")
         s.append("let prev = bw[$&i0]")
         s.append("let nexp = 0")
         s.append("let k = 0")
