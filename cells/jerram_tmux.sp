@@ -8,7 +8,7 @@
 *   Sized for: at most 60 ps added setup at ss 1.08 V -40 C into one latch input (a
 *   clocked inverter of 0.15 um gates) and a leakage share of about 1 nA a bit at ff
 *   1.32 V 85 C (P at W 0.15 um L 0.18 um leaks 0.5 nA, a third of W 0.30 L 0.13).
-*   Figures: datasheet (macro_rw and standby benches, schematic).
+*   Figures: not measured on this block alone; it runs in macro_rw and standby (README table, schematic).
 .subckt jerram_tmux_bit F T TE TE_B M VDD VSS
 * one mux bit; the two select phases come from the shared buffers in jerram_tmux
 xmp_nf  nf  F    VDD VDD sg13_lv_pmos w=0.15u l=0.18u ad=0.051p as=0.051p pd=0.98u ps=0.98u    ; long P: a third of the leakage of L 0.13

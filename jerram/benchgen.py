@@ -288,7 +288,7 @@ def strobe_control(cycles, tmeas_from_ns):
         s.append("if ncross > nexp")
         s.append("  let extra = extra + ncross - nexp")
         s.append("end")
-    s.append("* each read's word at the 6.0 ns strobe (decimal), for the datasheet's demo table")
+    s.append("* each read's word at the 6.0 ns strobe (decimal), for the demo's table (make demo)")
     ri = 0
     for k, c in enumerate(cycles):
         if c.op == "r":
