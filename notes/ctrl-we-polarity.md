@@ -6,6 +6,7 @@ in every idle and read cycle; and the first buffer's output was named we_m, the 
 node as the NOR's series P midpoint, shorting the two.
 Cause: the buffer chain was sized for an active-low NOR output, and the node names
 were copied from the NOR.
-Fix: NOR output we_a, two inverters (we_ab, WE). Control block bench at tt (write then
+Fix: NOR output we_a, two inverters (we_ab, WE). A scratch control block bench at tt
+(schematic, not kept in the project) (write then
 read, DONE from a source): WE 5.54 to 7.46 ns on the write, never high on the read;
 SAE 0.36 ns wide on the read only.

@@ -1,6 +1,6 @@
 # Sense inverter trips near 0.58 VDD, not the planned 0.65 VDD
 
-Seen: column block bench, DC: trip 0.58 VDD at tt, 0.576 at ss -40 C, 0.603 at sf
+Seen: a scratch column block bench, DC, schematic (not kept in the project): trip 0.58 VDD at tt, 0.576 at ss -40 C, 0.603 at sf
 -40 C, 0.561 at fs 85 C, 0.59 at ff 85 C.
 Cause: a static inverter's trip tops out near VDD - |Vtp|; a 2 um PMOS reached only
 0.59 VDD at ss and put 4 fF on the read bitline.

@@ -19,3 +19,6 @@ ngspice error, and the strobes would read the last point as bit errors.
 The startup bench, with a 1 ns step limit on its 1 us supply ramp, stopped the same way
 at ss -40 C (694 ns, VDD at 0.75 V; the truncated waveform counted 64 faults) while tt,
 ff and sf ran through; its limit is now 100 ps throughout.
+A first clean-clone CI run also lost every macro_rw run to the bench's 30 minute limit
+(eight runs side by side take about 26 minutes each after the settings above, more
+before); the limit is now 120 minutes for macro_rw and 60 for the other macro benches.
