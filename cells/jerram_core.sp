@@ -1,17 +1,6 @@
-* jerram_core: the jerram macro, 16 words x 16 bits, instances only.
-*   Ports: CLK CEN WEN A3..A0 DIN15..DIN0 DOUT15..DOUT0
-*          TEST_EN TCEN TWEN TA3..TA0 TD15..TD0 VDD_CTRL VDD_ROW VDD_ARRAY VDD_COL VSS
-*   TEST_EN = 0: the functional pins drive the macro. TEST_EN = 1: the test port
-*   (TCEN, TWEN, TA, TD) does; the March C- self-test controller that will drive that
-*   port is not built yet, so the port is brought out as pins for now.
-*   Blocks: jerram_tmux (test mux) -> jerram_ctrl (latches, ICLK, sequence) ->
-*   jerram_rowdec (WWL/RWL) -> jerram_array (16 x 16 cells + replica column);
-*   jerram_replica times the read (DONE); per column jerram_pre, jerram_wdrv,
-*   jerram_sense.
-*   Supply: one supply on four pins, VDD_CTRL (tmux and control), VDD_ROW (decoder and
-*   drivers), VDD_ARRAY (the 272 cells) and VDD_COL (16 columns and the replica
-*   periphery), which the user ties together; they stay apart in the macro so that the
-*   standby bench can feed each block through its own 0 V source and print the split.
+* jerram_core: the jerram macro, 16 words x 16 bits, instances only
+* The four supply pins are one supply, kept apart so that the standby bench can print
+* each block's share.
 .subckt jerram_core CLK CEN WEN A3 A2 A1 A0 DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9
 + DIN8 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 TEST_EN TCEN TWEN TA3 TA2
@@ -24,7 +13,7 @@ xtmux TEST_EN CEN WEN A3 A2 A1 A0 DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8 
 * ---- control: latches, ICLK and the read/write sequence ----
 xctrl CLK mcen mwen ma3 ma2 ma1 ma0 md15 md14 md13 md12 md11 md10 md9 md8 md7 md6 md5
 + md4 md3 md2 md1 md0 done al3 al2 al1 al0 dl15 dl14 dl13 dl12 dl11 dl10 dl9 dl8 dl7 dl6
-+ dl5 dl4 dl3 dl2 dl1 dl0 wclk rclk pre_b we sae sae_b VDD_CTRL VSS jerram_ctrl
++ dl5 dl4 dl3 dl2 dl1 dl0 wclk rclk pre_b we sae VDD_CTRL VSS jerram_ctrl
 * ---- row decoder and wordline drivers ----
 xrowdec al3 al2 al1 al0 wclk rclk wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7
 + wwl6 wwl5 wwl4 wwl3 wwl2 wwl1 wwl0 rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7
@@ -41,50 +30,50 @@ xrep rclk pre_b rwl_rep rbl_rep done VDD_COL VSS jerram_replica
 * ---- column periphery, one set a column ----
 xpre15 pre_b rbl15 wbl15 wblb15 so15 VDD_COL VSS jerram_pre
 xwdrv15 dl15 we wbl15 wblb15 VDD_COL VSS jerram_wdrv
-xsense15 rbl15 sae sae_b so15 DOUT15 VDD_COL VSS jerram_sense
+xsense15 rbl15 sae so15 DOUT15 VDD_COL VSS jerram_sense
 xpre14 pre_b rbl14 wbl14 wblb14 so14 VDD_COL VSS jerram_pre
 xwdrv14 dl14 we wbl14 wblb14 VDD_COL VSS jerram_wdrv
-xsense14 rbl14 sae sae_b so14 DOUT14 VDD_COL VSS jerram_sense
+xsense14 rbl14 sae so14 DOUT14 VDD_COL VSS jerram_sense
 xpre13 pre_b rbl13 wbl13 wblb13 so13 VDD_COL VSS jerram_pre
 xwdrv13 dl13 we wbl13 wblb13 VDD_COL VSS jerram_wdrv
-xsense13 rbl13 sae sae_b so13 DOUT13 VDD_COL VSS jerram_sense
+xsense13 rbl13 sae so13 DOUT13 VDD_COL VSS jerram_sense
 xpre12 pre_b rbl12 wbl12 wblb12 so12 VDD_COL VSS jerram_pre
 xwdrv12 dl12 we wbl12 wblb12 VDD_COL VSS jerram_wdrv
-xsense12 rbl12 sae sae_b so12 DOUT12 VDD_COL VSS jerram_sense
+xsense12 rbl12 sae so12 DOUT12 VDD_COL VSS jerram_sense
 xpre11 pre_b rbl11 wbl11 wblb11 so11 VDD_COL VSS jerram_pre
 xwdrv11 dl11 we wbl11 wblb11 VDD_COL VSS jerram_wdrv
-xsense11 rbl11 sae sae_b so11 DOUT11 VDD_COL VSS jerram_sense
+xsense11 rbl11 sae so11 DOUT11 VDD_COL VSS jerram_sense
 xpre10 pre_b rbl10 wbl10 wblb10 so10 VDD_COL VSS jerram_pre
 xwdrv10 dl10 we wbl10 wblb10 VDD_COL VSS jerram_wdrv
-xsense10 rbl10 sae sae_b so10 DOUT10 VDD_COL VSS jerram_sense
+xsense10 rbl10 sae so10 DOUT10 VDD_COL VSS jerram_sense
 xpre9 pre_b rbl9 wbl9 wblb9 so9 VDD_COL VSS jerram_pre
 xwdrv9 dl9 we wbl9 wblb9 VDD_COL VSS jerram_wdrv
-xsense9 rbl9 sae sae_b so9 DOUT9 VDD_COL VSS jerram_sense
+xsense9 rbl9 sae so9 DOUT9 VDD_COL VSS jerram_sense
 xpre8 pre_b rbl8 wbl8 wblb8 so8 VDD_COL VSS jerram_pre
 xwdrv8 dl8 we wbl8 wblb8 VDD_COL VSS jerram_wdrv
-xsense8 rbl8 sae sae_b so8 DOUT8 VDD_COL VSS jerram_sense
+xsense8 rbl8 sae so8 DOUT8 VDD_COL VSS jerram_sense
 xpre7 pre_b rbl7 wbl7 wblb7 so7 VDD_COL VSS jerram_pre
 xwdrv7 dl7 we wbl7 wblb7 VDD_COL VSS jerram_wdrv
-xsense7 rbl7 sae sae_b so7 DOUT7 VDD_COL VSS jerram_sense
+xsense7 rbl7 sae so7 DOUT7 VDD_COL VSS jerram_sense
 xpre6 pre_b rbl6 wbl6 wblb6 so6 VDD_COL VSS jerram_pre
 xwdrv6 dl6 we wbl6 wblb6 VDD_COL VSS jerram_wdrv
-xsense6 rbl6 sae sae_b so6 DOUT6 VDD_COL VSS jerram_sense
+xsense6 rbl6 sae so6 DOUT6 VDD_COL VSS jerram_sense
 xpre5 pre_b rbl5 wbl5 wblb5 so5 VDD_COL VSS jerram_pre
 xwdrv5 dl5 we wbl5 wblb5 VDD_COL VSS jerram_wdrv
-xsense5 rbl5 sae sae_b so5 DOUT5 VDD_COL VSS jerram_sense
+xsense5 rbl5 sae so5 DOUT5 VDD_COL VSS jerram_sense
 xpre4 pre_b rbl4 wbl4 wblb4 so4 VDD_COL VSS jerram_pre
 xwdrv4 dl4 we wbl4 wblb4 VDD_COL VSS jerram_wdrv
-xsense4 rbl4 sae sae_b so4 DOUT4 VDD_COL VSS jerram_sense
+xsense4 rbl4 sae so4 DOUT4 VDD_COL VSS jerram_sense
 xpre3 pre_b rbl3 wbl3 wblb3 so3 VDD_COL VSS jerram_pre
 xwdrv3 dl3 we wbl3 wblb3 VDD_COL VSS jerram_wdrv
-xsense3 rbl3 sae sae_b so3 DOUT3 VDD_COL VSS jerram_sense
+xsense3 rbl3 sae so3 DOUT3 VDD_COL VSS jerram_sense
 xpre2 pre_b rbl2 wbl2 wblb2 so2 VDD_COL VSS jerram_pre
 xwdrv2 dl2 we wbl2 wblb2 VDD_COL VSS jerram_wdrv
-xsense2 rbl2 sae sae_b so2 DOUT2 VDD_COL VSS jerram_sense
+xsense2 rbl2 sae so2 DOUT2 VDD_COL VSS jerram_sense
 xpre1 pre_b rbl1 wbl1 wblb1 so1 VDD_COL VSS jerram_pre
 xwdrv1 dl1 we wbl1 wblb1 VDD_COL VSS jerram_wdrv
-xsense1 rbl1 sae sae_b so1 DOUT1 VDD_COL VSS jerram_sense
+xsense1 rbl1 sae so1 DOUT1 VDD_COL VSS jerram_sense
 xpre0 pre_b rbl0 wbl0 wblb0 so0 VDD_COL VSS jerram_pre
 xwdrv0 dl0 we wbl0 wblb0 VDD_COL VSS jerram_wdrv
-xsense0 rbl0 sae sae_b so0 DOUT0 VDD_COL VSS jerram_sense
+xsense0 rbl0 sae so0 DOUT0 VDD_COL VSS jerram_sense
 .ends jerram_core

@@ -1,14 +1,4 @@
-* jerram_tmux: the test-mode input multiplexer, 22 two-to-one muxes ahead of the latches.
-*   M* = TEST_EN ? T* : functional pin. TEST_EN = 0: CEN, WEN, A, DIN reach the control
-*   block; TEST_EN = 1: the self-test controller's port TCEN, TWEN, TA, TD does.
-*   Ports: TEST_EN CEN WEN A3..A0 DIN15..DIN0 TCEN TWEN TA3..TA0 TD15..TD0
-*          MCEN MWEN MA3..MA0 MD15..MD0 VDD VSS
-*   Each bit is NAND(NAND(F, te_b), NAND(T, te)): two gate delays, no transmission gate,
-*   so the pin sees one gate and the latch input a driven edge.
-*   Sized for: at most 60 ps added setup at ss 1.08 V -40 C into one latch input (a
-*   clocked inverter of 0.15 um gates) and a leakage share of about 1 nA a bit at ff
-*   1.32 V 85 C (P at W 0.15 um L 0.18 um leaks 0.5 nA, a third of W 0.30 L 0.13).
-*   Figures: not measured on this block alone; it runs in macro_rw and standby (README table, schematic).
+* jerram_tmux: test-mode input multiplexer, 22 two-to-one muxes ahead of the latches
 .subckt jerram_tmux_bit F T TE TE_B M VDD VSS
 * one mux bit; the two select phases come from the shared buffers in jerram_tmux
 xmp_nf  nf  F    VDD VDD sg13_lv_pmos w=0.15u l=0.18u ad=0.051p as=0.051p pd=0.98u ps=0.98u    ; long P: a third of the leakage of L 0.13
