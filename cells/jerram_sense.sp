@@ -1,8 +1,8 @@
 * jerram_sense: read sense inverter, output latch and DOUT buffer, one column
 .subckt jerram_sense RBL SAE SO DOUT VDD VSS
 * --- sense inverter: trip high, little input capacitance, little leakage ---------------
-xmp_sns  SO  RBL VDD VDD sg13_lv_pmos w=1.0u  l=0.30u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  ; long P: raises the trip (0.58 VDD at ss) and leaks 0.5 nA; wider adds RBL load for little trip
-xmn_sns1 SO  RBL sn1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.53u ; four stacked minimum N raise the trip (a fifth adds < 0.01 VDD); they reset SO after precharge
+xmp_sns  SO  RBL VDD VDD sg13_lv_pmos w=1.0u  l=0.30u ad=0.34p  as=0.34p  pd=2.68u ps=2.68u  ; long P raises the trip; wider adds RBL load for little trip
+xmn_sns1 SO  RBL sn1 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.0285p pd=0.98u ps=0.53u ; four stacked minimum N raise the trip; they reset SO after precharge
 xmn_sns2 sn1 RBL sn2 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.0285p pd=0.53u ps=0.53u ; (long-L N would lower the trip: lv N Vt falls with L)
 xmn_sns3 sn2 RBL sn3 VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.0285p pd=0.53u ps=0.53u ; stack
 xmn_sns4 sn3 RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.53u ps=0.98u  ; stack

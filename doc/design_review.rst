@@ -1,0 +1,144 @@
+Design review of jerram
+=======================
+
+The plan was reviewed before design work, the first landing was reviewed from its netlists and
+waveforms, and the plan for the later steps was reviewed again. Each finding is kept here with
+the case that fails, how serious it is, what was done, and the run that shows it. "Schematic"
+means the hand-written netlists with junction areas and estimated wire loads; "extracted" means
+the drawn array's capacitance extraction in its place.
+
+Severity: *high* loses data or fails a binding row; *medium* hides a fault from the sign-off or
+costs a landing; *low* costs margin or time only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, latest result
+   * - R1
+     - Slow read (ss, sf, -40 C): DONE drops ICLK, so precharge pulls RBL back over the trip
+       while the output latch is still open; DOUT takes the precharged value or changes twice.
+       SAE made from DONE also reloads DOUT on writes.
+     - high
+     - DONE starts a fixed SAE pulse on reads only; the latch closes at SAE's fall; END, then
+       RWL's fall, then precharge once the far end of RWL is below Vt (jerram_ctrl).
+     - ``macro_rw`` row ``dout_holds`` (dout_extra_transitions = 0, every corner, schematic,
+       CI run); ``read_margin`` second figure t_SAE_rise - t_data.
+   * - R2
+     - The model timed DOUT by the data bitline, but SAE (timed by the replica) sets DOUT:
+       15 to 35% short at ss.
+     - high
+     - Model equation from the replica path; the data path only as an X check.
+     - ``model_agreement``: not built yet (pending ``jerram:spec:model_access_agreement``).
+   * - R3
+     - End of write at ff or fs, 85 C: precharge returns before the far end of WWL falls, and
+       the cell just written is read as a 6T cell with both bitlines high and flips.
+     - high
+     - WE stays on and PRE_B off until the far end of WWL is below Vt (jerram_ctrl).
+     - ``write_end`` at ff and fs 85 C with mismatch (t_wwl_off_to_pre_ns, cell_flips).
+   * - R4
+     - The replica kept its estimated load while the data bitlines got extracted wiring: 15
+       to 30% more data-RBL load eats the read margin at ss -40 C.
+     - high
+     - The replica is the 17th column of jerram_array, drawn and extracted with it.
+     - ``read_access`` on the extracted array; ``array_rw`` in ``signoff/jerram_array.toml``.
+   * - R5
+     - Mismatch and the supply edge never reach the dynamic paths: ``macro_rw`` has one
+       draw of 256 cells and a disturbance phase that repeats every five cycles.
+     - high
+     - Column and row slices with mismatch; a phase sweep over one beat.
+     - ``read_margin``, ``write_pulse`` (30 samples each); ``make sweep-phase`` (recorded
+       in notes/).
+   * - R6
+     - A replica detector that trips lower than the data sense tracks a supply dip
+       differently; a 120 mV dip uses up the margin at sf and ss, 1.08 V.
+     - high
+     - The detector is an instance of jerram_sense itself; margin comes from k = 2 and the
+       added MIM load only.
+     - ``read_margin`` with a disturbance edge at RWL's rise ({tdist}).
+   * - R7
+     - The self-test controller changes the test port 0.13 ns after CLK rise at ff, inside
+       the macro's hold; no check sees it.
+     - high
+     - Launch the test port on CLK fall, sample DOUT on the fall after a read, constrain the
+       port paths in the flow, check hold in the model.
+     - ``bist_flow``, ``bist_bench``, ``test_mode``: not built yet (pending).
+   * - R8
+     - The controller and the stock fill's decap cells leak more than their standby share at
+       ff 85 C.
+     - medium
+     - Re-split budget; fill without decaps; standby bench with a 0 V source per block.
+     - ``standby`` prints idd per block (schematic); the controller's share comes with it
+       (pending ``standby_bist_share``).
+   * - R9
+     - About 24 whole-macro transients at 2 s per simulated ns make CI about an hour.
+     - medium
+     - Step limit set by the circuit, ``.save`` of measured nodes, one thread a run.
+     - The whole ``.ci/run`` wall time and macro_rw's s/ns in the README.
+   * - R10
+     - Writing a 1 over a 0: the undriven write bitline droops to about 0.65 V (ss -40 C)
+       while WWL is on, so the written node is held by the weak pull-up alone.
+     - high
+     - Shown with mismatch at ff and fs 85 C first; the undriven side is kept up only if a
+       written cell can flip back.
+     - ``write_end`` (cell_flips = 0 for written and half-selected cells).
+   * - R11
+     - A 50 ps step limit, set to hide a solver failure at the supply node, makes a
+       whole-macro transient cost 2.1 s per simulated ns; the next steps would take CI past
+       90 minutes.
+     - medium
+     - Remove the cause of the failure, single-cycle benches where a stored state serves,
+       mismatch on slices.
+     - macro_rw's s/ns at tt and the whole ``.ci/run`` wall time, README and notes/.
+   * - R12
+     - The planned read-margin figure compared DONE with the data bitline's own trip, so a
+       replica with its load removed still read about 33% and passed.
+     - high
+     - Compare the same point of the same path: the data column's latch input against DONE.
+     - ``read_margin`` and the planted fault ``replica_load_cut``, which must fail it.
+   * - R13
+     - The model's equation left out the replica detector and DONE buffer (about 0.7 ns at
+       ss -40 C): 20 to 27% short.
+     - high
+     - Add t_det from the replica block run at each corner.
+     - ``model_agreement``: not built yet (pending).
+   * - R14
+     - Mismatch rows on the whole core would cost 150 to 400 CPU-minutes.
+     - medium
+     - Mismatch rows on column and row slices, at most about 30 CPU-minutes together, run at
+       exactly the named conditions.
+     - CI's CPU-minutes per row in the README.
+   * - R15
+     - Icarus ignores $setuphold, so a hold violation on the test port passes the self-test
+       bench by event order.
+     - high
+     - Setup and hold checked in the model's procedural code, driving X.
+     - ``bist_bench`` hold-violation case: not built yet (pending).
+   * - case 1
+     - ``read_margin`` measured to SAE's fall, so a replica firing before the -3 sigma data
+       bitline could pass while the open latch takes a wrong value.
+     - high
+     - margin_pct from the data column's latch input to DONE, at least 20 at mean - 3 sigma;
+       SAE's rise against the same point printed second.
+     - ``read_margin``.
+   * - case 2
+     - No bench applied the promised setup, hold and shortest high phase.
+     - medium
+     - Every macro bench holds each input valid only from 0.5 ns before to 0.3 ns after each
+       CLK rise, with the complement at all other times, and CLK high for 8 ns of 20.
+     - ``tests/test_benchgen.py`` checks every pin's window; ``macro_rw`` at every corner.
+   * - case 3
+     - DOUT holding through writes and idle cycles was never judged.
+     - medium
+     - ``macro_rw`` ends with read, write, idle, read and counts DOUT transitions.
+     - Rows ``dout_holds`` and ``bits_strobed`` (every corner, schematic, CI run).
+   * - case 4
+     - A self-test bench that detects nothing could pass, as misses were not failures.
+     - high
+     - Every missed fault not on a committed list of expected misses counts as a failure,
+       and no stuck-at fault may be on that list.
+     - ``bist_bench``: not built yet (pending ``bist_missed_faults``).

@@ -1,0 +1,35 @@
+# Whole-macro transients: what sets the step, and why the 50 ps limit stays
+
+Seen: macro_rw costs about 2.1 s per simulated ns with a 50 ps step limit (trap, KLU).
+With a larger limit the whole-macro transients stop with "timestep too small, trouble
+with node vdd": macro_rw at tt with 500 ps or 1 ns at 51 ns, read_access at ss -40 C with
+200 ps at 13.9 ns, just as a delay line in jerram_ctrl starts to switch.
+Cause: not the supply node itself. A quiet stretch lets the step grow; the first step into
+a new event (a delay line, a wordline) then spans several gate delays and Newton does not
+converge. The retries start from that diverged iterate, and the PSP devices (OSDI) bring no
+voltage limiting to pull them back, so the step is cut to nothing. Node vdd is where the
+iterate runs away first: every device's current passes through the 2 ohm source. A 1 mohm
+source ran through (diagnosis only), and the same happens in a 40-stage inverter chain:
+about 6.5 Newton iterations a time point whatever the options.
+Tried, on the first 130 ns of macro_rw at tt (iterations are the cost, at 25 to 40 ms
+each; four to eight runs shared the machine, so seconds are not comparable):
+
+| settings | iterations | time points | result |
+|---|---|---|---|
+| trap, 50 ps (kept) | 10,148 | 3,008 | ran through |
+| trap xmu=0.4, 200 ps | 8,078 | 1,255 | ran through, also at 200 mV; read_access at ss -40 C stopped at 13.9 ns, at 85 C it read 2.455 ns against 2.486 ns with 50 ps (31 ps off) |
+| trap xmu=0.4, 200 ps, trtol=20 | 14,622 | 1,005 | stopped at 110 ns |
+| trap xmu=0.4, 500 ps, 10 pF on vdd | 9,052 | 428 | stopped at 51 ns |
+| trap, 1 ns; disturbance as a smooth source (no breakpoints) | 3,464 | 178 | stopped at 32 ns |
+| trap, 300 ps, smooth disturbance | 7,177 | 868 | ran through |
+| gear, 200 ps | 8,885 | 1,460 | ran through |
+| trap, 1 ns, abstol 1e-10, vntol 1e-5 | 3,326 (53 ns) | 420 | as without them |
+
+Fix: none found that keeps read access within 10 ps and runs at every corner. The 50 ps
+limit stays in macro_rw and read_access (method trap, KLU); the cost per ns stands in
+signoff/pending (sim_speed), and the benches were shortened instead (standby sets its
+stored state with .ic).
+Earlier, with method=gear, macro_rw stopped the same way at 91 and 171 ns, and startup
+with a 1 ns limit on its supply ramp stopped at ss -40 C (694 ns); startup now runs with
+100 ps throughout. A run that stops early passes nothing: signoff voids a run with an
+ngspice error, and every strobe bench checks that it reached its end time.
