@@ -19,5 +19,5 @@ xmp_d2 DONE done_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3
 xmn_d2 DONE done_n VSS VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u     ; P/N 2:1
 
 * added replica load
-xcadd RBL_REP VSS cap_cmim w=4.8u l=4.8u                                   ; ~36 fF (1.5 fF/um2): about 3x a data RBL, for the 20% rule with k = 2
+xcadd RBL_REP VSS cap_cmim w=6.4u l=6.4u                                   ; ~61 fF (1.5 fF/um2): with k = 2, the replica bitline discharges about 1.5x as long as a drawn data RBL
 .ends jerram_replica

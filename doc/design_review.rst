@@ -45,14 +45,17 @@ costs a landing; *low* costs margin or time only.
        to 30% more data-RBL load eats the read margin at ss -40 C.
      - high
      - The replica is the 17th column of jerram_array, drawn and extracted with it.
-     - ``read_access`` on the extracted array; ``array_rw`` in ``signoff/jerram_array.toml``.
+     - ``read_access`` on the extracted array (every macro bench simulates it); ``array_rw``
+       in ``signoff/jerram_array.toml``; ``read_margin`` with the drawn lines' capacitance.
+       RWL_REP is drawn up the replica column only, so the replica's MIM load was raised to
+       61 fF to keep the margin (notes/replica-load-extracted.md).
    * - R5
      - Mismatch and the supply edge never reach the dynamic paths: ``macro_rw`` has one
        draw of 256 cells and a disturbance phase that repeats every five cycles.
      - high
      - Column and row slices with mismatch; a phase sweep over one beat.
-     - ``read_margin``, ``write_pulse`` (30 samples each); ``make sweep-phase`` (recorded
-       in notes/).
+     - ``read_margin``, ``write_pulse`` (30 samples each, CI); ``make sweep-phase``: not run
+       yet (pending ``sweep_phase``).
    * - R6
      - A replica detector that trips lower than the data sense tracks a supply dip
        differently; a 120 mV dip uses up the margin at sf and ss, 1.08 V.
@@ -83,23 +86,25 @@ costs a landing; *low* costs margin or time only.
      - Writing a 1 over a 0: the undriven write bitline droops to about 0.65 V (ss -40 C)
        while WWL is on, so the written node is held by the weak pull-up alone.
      - high
-     - Shown with mismatch at ff and fs 85 C first; the undriven side is kept up only if a
-       written cell can flip back.
-     - ``write_end`` (cell_flips = 0 for written and half-selected cells).
+     - None needed: with mismatch at ff and fs 85 C the undriven bitline droops to 0.69 V
+       (fs) and no written or half-selected cell flips back.
+     - ``write_end`` rows ``write_end_order`` and ``write_end_flips`` (30 samples, CI).
    * - R11
      - A 50 ps step limit, set to hide a solver failure at the supply node, makes a
        whole-macro transient cost 2.1 s per simulated ns; the next steps would take CI past
        90 minutes.
      - medium
-     - Remove the cause of the failure, single-cycle benches where a stored state serves,
-       mismatch on slices.
-     - macro_rw's s/ns at tt and the whole ``.ci/run`` wall time, README and notes/.
+     - The cause is the PSP devices' Newton steps into a new event, not the supply node;
+       no larger limit kept read access within 10 ps (notes/sim-step-limit.md), so the
+       limit stays and benches were shortened (standby sets its state with .ic).
+     - macro_rw's s/ns and the whole ``.ci/run`` wall time in the README; both unmet,
+       pending ``sim_speed`` and ``ci_time``.
    * - R12
      - The planned read-margin figure compared DONE with the data bitline's own trip, so a
        replica with its load removed still read about 33% and passed.
      - high
      - Compare the same point of the same path: the data column's latch input against DONE.
-     - ``read_margin`` and the planted fault ``replica_load_cut``, which must fail it.
+     - ``read_margin`` and the planted fault ``replica_load_cut`` (fails it, CI).
    * - R13
      - The model's equation left out the replica detector and DONE buffer (about 0.7 ns at
        ss -40 C): 20 to 27% short.
@@ -111,7 +116,8 @@ costs a landing; *low* costs margin or time only.
      - medium
      - Mismatch rows on column and row slices, at most about 30 CPU-minutes together, run at
        exactly the named conditions.
-     - CI's CPU-minutes per row in the README.
+     - CI's CPU-minutes per row in the README; the three rows cost more than 30
+       (pending ``slice_cost``).
    * - R15
      - Icarus ignores $setuphold, so a hold violation on the test port passes the self-test
        bench by event order.
@@ -124,7 +130,7 @@ costs a landing; *low* costs margin or time only.
      - high
      - margin_pct from the data column's latch input to DONE, at least 20 at mean - 3 sigma;
        SAE's rise against the same point printed second.
-     - ``read_margin``.
+     - ``read_margin``, ``read_sae_after_data`` (CI).
    * - case 2
      - No bench applied the promised setup, hold and shortest high phase.
      - medium

@@ -1,8 +1,9 @@
 """make demo: runs macro_rw at the typical corner through signoff and prints, for each
 address, the word written and the word read back (from the deck's own strobes), then
-the bench's figures. signoff also runs the 200 mV stretch point of the same bench
-beside it (two runs, about 25 minutes); the table is from the 120 mV run. The run's
-folder is build/demo.
+the bench's figures. The deck takes its expected words from its stimulus file; the
+demo checks them against the pattern here, so a stale stimulus file shows. signoff
+also runs the 200 mV stretch point of the same bench beside it (two runs, about 25
+minutes); the table is from the 120 mV run. The run's folder is build/demo.
 
 Run: python3 -m jerram.demo
 """
@@ -32,8 +33,13 @@ def main():
         return 1
     text = logs[0].read_text(errors="replace")
     reads = READ_LINE.findall(text)
-    if len(reads) != len(bg.expected_reads(bg.macro_rw_cycles())):
+    cycles = bg.macro_rw_cycles()
+    pattern = [(c.addr, w) for c, w in zip([c for c in cycles if c.op == "r"], bg.expected_reads(cycles))]
+    if len(reads) != len(pattern):
         print(f"demo: found {len(reads)} read lines in {logs[0]}", file=sys.stderr)
+        return 1
+    if [(int(a), int(e)) for _, a, e, _ in reads] != pattern:
+        print("demo: the deck's expected words differ from the pattern: run make benches", file=sys.stderr)
         return 1
     print(f"\nmacro_rw at tt (schematic, run folder {logs[0].parent}):")
     print(" time ns  address  written  read    ")

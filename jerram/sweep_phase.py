@@ -26,7 +26,8 @@ FIG = re.compile(r"(bit_errors|bits_checked|dout_extra_transitions)=([-\d.eE+]+)
 def one(corner, tdist):
     out = Path("build/sweep-phase") / f"{corner}_{tdist:.2f}"
     cmd = ["signoff", "sim", "signoff/jerram.toml", "macro_rw", "--corner", corner,
-           "--samples", "0", "-j", "1", "--at", f"tdist={tdist:.2f}n", "--out", str(out)]
+           "--samples", "0", "-j", "1", "--at", "vdist=0.12", "--at", f"tdist={tdist:.2f}n",
+           "--out", str(out)]
     res = subprocess.run(cmd, text=True, capture_output=True)
     figs = dict(FIG.findall(res.stdout))
     return corner, tdist, res.returncode, figs
