@@ -9,7 +9,9 @@ one single-ended read bitline); the rest is plain: a static NAND-inverter decode
 precharge with a read-bitline keeper, NMOS write drivers, a skewed-inverter sense with an
 output latch, and a replica read bitline that times the sense. Every block is a
 hand-written SPICE subcircuit in `cells/`, one block a file, each device with the reason
-for its size beside it.
+for its size beside it. The 16 x 16 array and its replica column are drawn by a KLayout
+script from the kit's device cells (`layout/`), and every macro bench simulates the drawn
+array's extracted netlist.
 
 ```
  CLK CEN WEN A DIN          TEST_EN BIST_START
@@ -20,37 +22,61 @@ for its size beside it.
   |        |              +------------------+                             is brought out)
   +--->+---v------------------+
        | ctrl: input latches, |--WCLK,RCLK--> rowdec --WWL[16],RWL[16]--> array 16x16 (10T)
-       | ICLK, PREB, WE, SAE  |--RCLK------> replica column -- DONE --> ctrl
+       | ICLK, PREB, WE, SAE  |--RCLK------> replica column -- DONE --> ctrl     (drawn)
        +----------------------+--PREB,WE,SAE,D--> 16 x (pre + wdrv + sense) --> DOUT[16]
 ```
 
+![jerram_array, bottom rows: two data cells and the replica column](doc/jerram_array.png)
+
 ## Results
 
-Every row of the specification, with the figure this project's last runs gave. All
-transistor figures come from the **schematic** (hand-written netlists with junction
-areas and estimated wire loads; the array is not drawn yet), through `signoff`.
-The run: `.ci/run` on a clean clone (2026-12-25, `signoff run signoff/jerram.toml`, all
-corners, 30 fixed-seed mismatch samples on the cell rows). Source: schematic throughout.
+Every row of the specification and the project's own rows, with the figure of the
+project's last run. **Source** says what was simulated: *extracted* is the macro's
+hand-written schematic with the drawn array's capacitance-only extraction in place of the
+array (every macro bench), *schematic* is hand-written netlists with junction areas and
+estimated wire loads, *slice* is a schematic slice of the macro carrying the drawn array's
+extracted capacitance per line. The run: `.ci/run` on a clean clone, 2026-12-25
+(`signoff run` on both configurations, all corners, 30 fixed-seed mismatch samples where
+the row asks).
 
-| row | limit | figure | where (worst) | status |
-|---|---|---|---|---|
-| write_read_tt: 16 writes, 16 reads (+ read, write, idle, read), 50 MHz, 120 mV p-p 130 MHz disturbance | 0 bit errors | 0 of 576 strobed bits | tt | met |
-| write_read: the same at every corner | 0 bit errors | 0 | tt, ss, ff, sf, fs | met |
-| write_read_200mv (stretch): 200 mV p-p | 0 bit errors | 0 | every corner | met |
-| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 2.65 ns | ss 85 C (2.63 ns at -40 C) | met on the schematic; the drawn array is not built (pending) |
-| read_access_4ns (stretch) | at most 4 ns | 2.65 ns | ss 85 C | met on the schematic |
-| hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | met |
-| write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | met |
-| standby_leakage: ff 1.32 V 85 C | at most 3 uA | 1.15 uA (ctrl 0.18, decoder 0.15, array 0.44, columns 0.38) | ff | met without the self-test controller (not built; pending) |
-| average_power: tt, alternating writes and reads | at most 220 uW | 104 uW (2.08 pJ a cycle) | tt | met |
-| startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | met |
-| model_access_agreement | within 15% | not measured | | not built (pending) |
-| bist_bench, bist_setup_slack, bist_hold_slack, bist_route_violations | 0 / >= 0 ns / >= 0 ns / 0 | not measured | | not built (pending) |
-| project row dout_holds: extra DOUT transitions in macro_rw | 0 | 0 | every corner | met |
-| project row bits_strobed: bits macro_rw strobes | 576 | 576 | every corner | met |
+| row | limit | figure | where (worst) | source | status |
+|---|---|---|---|---|---|
+| write_read_tt: 16 writes, 16 reads (+ read, write, idle, read), 50 MHz, 120 mV p-p 130 MHz disturbance | 0 bit errors | 0 of 576 strobed bits | tt | extracted | met |
+| write_read: the same at every corner | 0 bit errors | 0 | tt, ss, ff, sf, fs | extracted | met |
+| write_read_200mv (stretch): 200 mV p-p | 0 bit errors | 0 | every corner | extracted | met |
+| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 2.92 ns | ss 85 C (2.90 ns at -40 C) | extracted | met |
+| read_access_4ns (stretch) | at most 4 ns | 2.92 ns | ss 85 C (2.90 ns at -40 C) | extracted | met |
+| hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic (cell) | met |
+| write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic (cell) | met |
+| standby_leakage: ff 1.32 V 85 C | at most 3 uA | 1.21 uA (ctrl 0.23, decoder 0.15, array 0.44, columns 0.38) | ff | extracted | met without the self-test controller (not built; pending) |
+| average_power: tt, alternating writes and reads | at most 220 uW | 106 uW (2.13 pJ a cycle) | tt | extracted | met |
+| startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | extracted | met |
+| model_access_agreement | within 15% | not measured | | | not built (pending) |
+| bist_bench, bist_setup_slack, bist_hold_slack, bist_route_violations | 0 / >= 0 ns / >= 0 ns / 0 | not measured | | | not built (pending) |
+| dout_holds (project): extra DOUT transitions in macro_rw | 0 | 0 | every corner | extracted | met |
+| bits_strobed (project): bits macro_rw strobes | 576 | 576 | every corner | extracted | met |
+| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 30.6% | fs 85 C (34.3% at sf -40 C) | slice | met |
+| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.34 ns | fs 85 C (0.51 ns at sf -40 C) | slice | met |
+| read_slice_data (project): wrong DOUT or latch input in the slice read | 0 | 0 | ss, sf -40 C, ss, fs 85 C | slice | met |
+| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 8.0 | sf -40 C | slice | met |
+| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.35 ns | ff 85 C (least of 30 samples) | slice | met |
+| write_end_flips (project): written and half-selected cells that flip, every sample | 0 | 0 | ff, fs 85 C | slice | met |
+| array_write_read (jerram_array alone): every word written and read on the drawn array | 0 bit errors | 0 | every corner | extracted | met |
+| jerram_array DRC, LVS | 0 errors, match | 0, match | | drawn | met |
 
-Design notes: `notes/` (design failures with cause and fix, the off-current
-measurement, and `notes/review.md`, the design review table).
+jerram_array measures 6,341 um2 (120.0 um x 52.8 um with its supply buses), on a cell
+pitch of 6.9 um x 3.28 um; its wires add 27.8 fF to a write wordline, 22.4 fF to a read
+wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
+(notes/array-extracted-capacitance.md). On the drawn array the far-row wordline rises
+(10-90%) in 219 ps (WWL) and 182 ps (RWL) at ss 85 C (`wl_edge`), over the 150 ps
+first-cut rule; the rows above hold with it. The read sense trips at 0.56 to 0.60 VDD
+(`sense_trip`). Both stand in `signoff/pending`.
+
+Cost in CI (759 CPU-minutes in all): macro_rw 455 (ten runs), startup 103, read_margin 45, power 26, write_margin 24, read_access 21, write_end 20, write_pulse 18, the replica fault about 20, standby 8, hold_snm 3, the drawn array's configuration about 12 (run times of each bench's runs, from the CI run's folders).
+
+Design notes: `notes/` (design failures with cause and fix, the crossings of the
+specification's ranges, the I_off measurement, the solver's step limit). The design
+review table is `doc/design_review.rst`.
 
 ## Use
 
@@ -60,26 +86,34 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make check    # the product code's tests, then `signoff run` on each configuration in signoff/
 
 `.ci/run` is what CI runs: it installs what it uses, regenerates the array netlist and
-the macro benches and checks they match the committed ones, runs `make check` and prints
-`signoff/pending`. Recorded: the whole `.ci/run` took 53 min wall on 8 cores from a clean
-clone (366 CPU-minutes), against the 30 minute aim; macro_rw costs about 2.1 s per
-simulated ns (730 ns in 26 min at tt, eight runs side by side), against the 0.5 s/ns
-target (both stand in `signoff/pending`). `make sweep-phase` (macro_rw over one beat of
-the disturbance phase at ss and sf) is a long target and has not been run yet.
+the bench stimulus and checks they match the committed ones, draws the array, runs
+`make check` and prints `signoff/pending`. Recorded: the whole `.ci/run` took 97 min wall
+on 8 cores from a clean clone (759 CPU-minutes), against the 30 minute and 200
+CPU-minute aim and close to the 120 minute limit of a landing. macro_rw costs about 3.7 s
+per simulated ns with eight runs side by side on the drawn array's extraction (2.1 s on
+the schematic array at the last landing). Both stand in `signoff/pending`;
+`notes/sim-step-limit.md` says why the 50 ps step limit stays. `make sweep-phase`
+(macro_rw over the disturbance phase at ss and sf) is a long target and has not been run
+(pending). The crossings of the specification's ranges were run once by hand with
+`sweeps/crossings.toml` and `sweeps/crossings_array.toml` (outside `signoff/`, so CI does
+not run them); their table is `notes/crossings.md`.
 
 Tools the project needs: ngspice (with the kit's OSDI models), the IHP SG13G2 kit under
-`$PDK_ROOT`, python3 with numpy and pytest, GNU make, and **`signoff`**, the machine's
-sign-off command. `signoff run signoff/jerram.toml` judges every row; only its last line
-**SIGNOFF PASS** means the macro is signed off. While rows stand in `signoff/pending`
-(the list of what is unmet or not built yet, with reasons), that line is not reached.
+`$PDK_ROOT`, python3 with numpy, pytest and klayout, GNU make, and **`signoff`**, the
+machine's sign-off command. `signoff run signoff/jerram.toml` judges every row; only its
+last line **SIGNOFF PASS** means the macro is signed off. While rows stand in
+`signoff/pending` (the list of what is unmet or not built yet, with reasons), that line
+is not reached.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `cells/` | one block a file: jerram_cell, jerram_array (generated by `jerram/array_netlist.py`), jerram_rowdec, jerram_pre, jerram_wdrv, jerram_sense, jerram_replica, jerram_ctrl, jerram_tmux, jerram_core (instances only) |
-| `benches/` | plain ngspice decks; the macro benches are generated by `jerram/benchgen.py` (`make benches`) |
-| `signoff/` | `jerram.toml` (kind models), the locked limits `jerram.limits.toml`, `pending` |
-| `jerram/` | product code: butterfly margin extraction, the array netlist and bench generators, the demo and the phase sweep |
-| `tests/` | tests of the product code |
-| `notes/` | design failures, the I_off note, the review table |
+| `cells/` | one block a file: jerram_cell, jerram_array (generated by `jerram/array_netlist.py`), jerram_rowdec, jerram_predec, jerram_wldrv, jerram_pre, jerram_wdrv, jerram_sense, jerram_replica, jerram_ctrl, jerram_latch, jerram_dly, jerram_tmux, jerram_core (instances only) |
+| `layout/` | the drawing script of jerram_array and its plot |
+| `benches/` | plain ngspice decks, written by hand; the macro benches include stimulus files that `jerram/benchgen.py` writes to `tests/cases/` (`make benches`) |
+| `signoff/` | `jerram.toml` (kind models) and `jerram_array.toml` (kind analog, the drawn array), their locked limits, `pending` |
+| `sweeps/` | configurations for runs by hand outside CI (the crossings) |
+| `jerram/` | product code: butterfly margin extraction, the layout rule check (LU.b, wide-metal spacing), the array netlist and stimulus generators, the demo and the phase sweep |
+| `tests/` | tests of the product code; `tests/cases/` test inputs the project writes, `tests/faults/` the planted faults |
+| `notes/`, `doc/` | design failures and measurements; the review table and the layout plot |
