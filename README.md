@@ -68,9 +68,9 @@ jerram_array measures 6,341 um2 (120.0 um x 52.8 um with its supply buses), on a
 pitch of 6.9 um x 3.28 um; its wires add 27.8 fF to a write wordline, 22.4 fF to a read
 wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
 (notes/array-extracted-capacitance.md). On the drawn array the far-row wordline rises
-(10-90%) in 219 ps (WWL) and 182 ps (RWL) at ss 85 C (`wl_edge`), over the 150 ps
-first-cut rule; the rows above hold with it. The read sense trips at 0.56 to 0.60 VDD
-(`sense_trip`). Both stand in `signoff/pending`.
+(10-90%) in 219 ps (WWL) and 182 ps (RWL) at ss 85 C (`wl_edge`, extracted, run by hand
+with `signoff sim`), over the 150 ps first-cut rule; the rows above hold with it. The read
+sense trips at 0.56 to 0.60 VDD (`sense_trip`, schematic, every corner, run by hand). Both stand in `signoff/pending`.
 
 Cost in CI (759 CPU-minutes in all): macro_rw 455 (ten runs), startup 103, read_margin 45, power 26, write_margin 24, read_access 21, write_end 20, write_pulse 18, the replica fault about 20, standby 8, hold_snm 3, the drawn array's configuration about 12 (run times of each bench's runs, from the CI run's folders).
 
