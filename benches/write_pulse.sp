@@ -263,38 +263,12 @@ let tend = time[length(time) - 1]
 meas tran t_wwl_rise when v(wwl15_16)=$&vmid rise=1
 meas tran t_wwl_fall when v(wwl15_16)=$&vmid fall=1
 let flip = vector(16) * 0
-meas tran t_flip0 when v(xc_r15_c0.xcell.q)=v(xc_r15_c0.xcell.qb) cross=1
-let flip[0] = t_flip0 - t_wwl_rise
-meas tran t_flip1 when v(xc_r15_c1.xcell.q)=v(xc_r15_c1.xcell.qb) cross=1
-let flip[1] = t_flip1 - t_wwl_rise
-meas tran t_flip2 when v(xc_r15_c2.xcell.q)=v(xc_r15_c2.xcell.qb) cross=1
-let flip[2] = t_flip2 - t_wwl_rise
-meas tran t_flip3 when v(xc_r15_c3.xcell.q)=v(xc_r15_c3.xcell.qb) cross=1
-let flip[3] = t_flip3 - t_wwl_rise
-meas tran t_flip4 when v(xc_r15_c4.xcell.q)=v(xc_r15_c4.xcell.qb) cross=1
-let flip[4] = t_flip4 - t_wwl_rise
-meas tran t_flip5 when v(xc_r15_c5.xcell.q)=v(xc_r15_c5.xcell.qb) cross=1
-let flip[5] = t_flip5 - t_wwl_rise
-meas tran t_flip6 when v(xc_r15_c6.xcell.q)=v(xc_r15_c6.xcell.qb) cross=1
-let flip[6] = t_flip6 - t_wwl_rise
-meas tran t_flip7 when v(xc_r15_c7.xcell.q)=v(xc_r15_c7.xcell.qb) cross=1
-let flip[7] = t_flip7 - t_wwl_rise
-meas tran t_flip8 when v(xc_r15_c8.xcell.q)=v(xc_r15_c8.xcell.qb) cross=1
-let flip[8] = t_flip8 - t_wwl_rise
-meas tran t_flip9 when v(xc_r15_c9.xcell.q)=v(xc_r15_c9.xcell.qb) cross=1
-let flip[9] = t_flip9 - t_wwl_rise
-meas tran t_flip10 when v(xc_r15_c10.xcell.q)=v(xc_r15_c10.xcell.qb) cross=1
-let flip[10] = t_flip10 - t_wwl_rise
-meas tran t_flip11 when v(xc_r15_c11.xcell.q)=v(xc_r15_c11.xcell.qb) cross=1
-let flip[11] = t_flip11 - t_wwl_rise
-meas tran t_flip12 when v(xc_r15_c12.xcell.q)=v(xc_r15_c12.xcell.qb) cross=1
-let flip[12] = t_flip12 - t_wwl_rise
-meas tran t_flip13 when v(xc_r15_c13.xcell.q)=v(xc_r15_c13.xcell.qb) cross=1
-let flip[13] = t_flip13 - t_wwl_rise
-meas tran t_flip14 when v(xc_r15_c14.xcell.q)=v(xc_r15_c14.xcell.qb) cross=1
-let flip[14] = t_flip14 - t_wwl_rise
-meas tran t_flip15 when v(xc_r15_c15.xcell.q)=v(xc_r15_c15.xcell.qb) cross=1
-let flip[15] = t_flip15 - t_wwl_rise
+let c = 0
+while c < 16
+  meas tran t_flip{$&c} when v(xc_r15_c{$&c}.xcell.q)=v(xc_r15_c{$&c}.xcell.qb) cross=1
+  let flip[c] = t_flip$&c - t_wwl_rise
+  let c = c + 1
+end
 
 * figures
 let wwl_width_ns = (t_wwl_fall - t_wwl_rise) * 1e9
