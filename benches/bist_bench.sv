@@ -63,6 +63,7 @@ module bist_bench;
     // bench state
     int failures = 0;
     int injected = 0, caught = 0, missed = 0;
+    int shard = 0, shards = 1, fault_number = 0;
     int writes = 0, reads = 0;
     bit saw_unknown = 0, watch_unknown = 0;
     realtime t_rise = 0.0, t_access = 0.0;
@@ -157,13 +158,15 @@ module bist_bench;
         for (int w = 0; w < 16; w++) shadow[w] = dut.mem[w];
     endtask
 
-    task automatic run_march(output bit done, output bit failed, output logic [3:0] address);
+    // With stop_at_fail the run ends at the first BIST_FAIL, with its address read there.
+    task automatic run_march(input bit stop_at_fail, output bit done, output bit failed,
+                             output logic [3:0] address);
         int n;
         BIST_START = 1'b1;
         cycles(1);
         BIST_START = 1'b0;
         n = 0;
-        while (BIST_DONE !== 1'b1 && n < RUN_LIMIT) begin
+        while (BIST_DONE !== 1'b1 && !(stop_at_fail && BIST_FAIL === 1'b1) && n < RUN_LIMIT) begin
             cycles(1);
             n++;
         end
@@ -200,19 +203,28 @@ module bist_bench;
     // The controller must name the victim's word: only the victim cell ever holds a wrong
     // bit, so the first failing read is always a read of the victim's word, whatever
     // word the aggressor is in.
+    // A stuck-at or transition fault runs the whole March, so that BIST_DONE after a
+    // failure and BIST_ADDR holding the first failing word are checked on every cell. A
+    // coupling fault's run ends at its first BIST_FAIL: the controller sees only DOUT,
+    // so what it does after a failure is the same whatever the fault.
+    // Fault number n runs only in shard n mod shards (+shard=, +shards=), so that the
+    // fault list can be split over several simulators; the union is the same.
     task automatic inject(input int k, input int aw, input int ab, input int vw, input int vb,
                           input logic r, input logic v);
-        bit done, failed;
+        bit done, failed, stop_at_fail;
         logic [3:0] address;
         string name;
+        fault_number++;
+        if ((fault_number - 1) % shards != shard) return;
         kind = k; aggressor_word = aw; aggressor_bit = ab; victim_word = vw; victim_bit = vb;
         rising = r; value = v;
         name = fault_name(k, aw, ab, vw, vb, r, v);
+        stop_at_fail = (k != STUCK && k != TRANSITION);
         reset_and_arm(1);
-        run_march(done, failed, address);
+        run_march(stop_at_fail, done, failed, address);
         armed = 0;
         injected++;
-        check(done, {name, ": BIST_DONE never rose"});
+        check(done || (stop_at_fail && failed), {name, ": BIST_DONE never rose"});
         if (failed) begin
             caught++;
             check(address === vw[3:0], $sformatf("%s: BIST_ADDR = %0d, the victim's word is %0d", name, address, vw));
@@ -232,7 +244,8 @@ module bist_bench;
         end
     endtask
 
-    initial begin
+    // reset test, fault-free runs, clearing by TEST_EN = 0 and by a new start
+    task automatic fixed_tests;
         bit done, failed;
         logic [3:0] address;
 
@@ -257,7 +270,7 @@ module bist_bench;
         writes = 0;
         reads = 0;
         clear_store;
-        run_march(done, failed, address);
+        run_march(0, done, failed, address);
         check(done, "fault-free run: BIST_DONE never rose");
         check(!failed, $sformatf("fault-free run: BIST_FAIL rose at word %0d", address));
 `ifdef SLOW_ACCESS
@@ -285,7 +298,7 @@ module bist_bench;
 
         // a new start clears an earlier failure
         reset_and_arm(1);
-        run_march(done, failed, address);
+        run_march(0, done, failed, address);
         armed = 0;
         check(failed && address === 4'd5, "stuck cell in word 5 not flagged");
         clear_store;
@@ -297,6 +310,31 @@ module bist_bench;
         BIST_START = 1'b0;
         for (int n = 0; n < RUN_LIMIT && BIST_DONE !== 1'b1; n++) cycles(1);
         check(BIST_DONE === 1'b1 && BIST_FAIL === 1'b0, "fault-free run after a failing one: not done, or BIST_FAIL rose");
+    endtask
+
+    task automatic hold_case;
+        bit done, failed;
+        logic [3:0] address;
+
+        // hold broken by 0.1 ns on the test port
+        port_delay = LOW + T_HOLD_MACRO - 0.1;
+        reset_and_arm(0);
+        saw_unknown = 0;
+        watch_unknown = 1;
+        run_march(0, done, failed, address);
+        watch_unknown = 0;
+        check(saw_unknown, "hold broken by 0.1 ns: the model showed no X");
+        check(failed, "hold broken by 0.1 ns: BIST_FAIL stayed 0");
+        port_delay = 0.0;
+    endtask
+
+    initial begin
+        BIST_START = 1'b0;
+        void'($value$plusargs("shard=%d", shard));
+        void'($value$plusargs("shards=%d", shards));
+        check(shards >= 1 && shard >= 0 && shard < shards,
+              $sformatf("shard %0d of %0d does not exist", shard, shards));
+        if (shard == 0) fixed_tests;
 
         // stuck-at and transition faults, every cell
         for (int w = 0; w < 16; w++)
@@ -328,16 +366,7 @@ module bist_bench;
                 if (ab != vb) all_couplings((ab + vb) % 16, ab, (ab + vb) % 16, vb);
 `endif
 
-        // hold broken by 0.1 ns on the test port
-        port_delay = LOW + T_HOLD_MACRO - 0.1;
-        reset_and_arm(0);
-        saw_unknown = 0;
-        watch_unknown = 1;
-        run_march(done, failed, address);
-        watch_unknown = 0;
-        check(saw_unknown, "hold broken by 0.1 ns: the model showed no X");
-        check(failed, "hold broken by 0.1 ns: BIST_FAIL stayed 0");
-        port_delay = 0.0;
+        if (shard == 0) hold_case;
 
         $display("bench_failures = %0d", failures);
         $display("faults_injected = %0d", injected);

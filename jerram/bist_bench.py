@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SOURCES = ["rtl/jerram_bist.sv", "model/jerram_model.sv", "benches/bist_bench.sv"]
@@ -73,16 +74,41 @@ def judge(runs, expected):
     return failures, notes
 
 
-def build_and_run(build, defines, out):
+def compile_build(build, defines, out):
     binary = out / f"bist_bench_{build}.vvp"
-    log = out / f"bist_bench_{build}.log"
     subprocess.run(["iverilog", "-g2012", *defines, "-o", str(binary), *SOURCES],
                    check=True)
-    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    return binary
+
+
+def run_shard(binary, shard, shards, log):
+    """One simulator over fault numbers shard, shard + shards, ... of the build."""
+    result = subprocess.run(["vvp", "-n", str(binary), f"+shard={shard}", f"+shards={shards}"],
+                            capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"vvp stopped with code {result.returncode} (see {log})")
     return parse_log(result.stdout)
+
+
+def run_builds(builds, shards, jobs, out):
+    """Every build's fault list split over shards simulators, jobs of them at a time."""
+    binaries = {build: compile_build(build, defines, out) for build, defines in builds.items()}
+    work = [(build, shard) for build in builds for shard in range(shards)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = pool.map(lambda item: run_shard(binaries[item[0]], item[1], shards,
+                                                  out / f"bist_bench_{item[0]}_{item[1]}.log"),
+                           work)
+        return {f"{build} shard {shard}": result for (build, shard), result in zip(work, results)}
+
+
+def total(runs, build, name):
+    return sum(figures[name] for key, (figures, _, _) in runs.items() if key.startswith(build + " "))
+
+
+def slowest(runs, build):
+    return max(figures["t_access_ns"] for key, (figures, _, _) in runs.items()
+               if key.startswith(build + " "))
 
 
 def main(argv=None):
@@ -90,6 +116,10 @@ def main(argv=None):
     parser.add_argument("--out", help="folder for the builds and logs (default $SIGNOFF_DIR)")
     parser.add_argument("--all-word-pairs", action="store_true",
                         help="couple every ordered pair of words, not three aggressors a victim")
+    parser.add_argument("--shards", type=int, default=4,
+                        help="simulators each build's fault list is split over (default 4)")
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
+                        help="simulators run at a time (default the smaller of 4 and the cores)")
     args = parser.parse_args(argv)
     builds = dict(BUILDS)
     if args.all_word_pairs:
@@ -99,7 +129,7 @@ def main(argv=None):
 
     try:
         expected = read_expected_misses(EXPECTED_MISSES)
-        runs = {build: build_and_run(build, defines, out) for build, defines in builds.items()}
+        runs = run_builds(builds, args.shards, args.jobs, out)
     except (BenchError, OSError, subprocess.CalledProcessError) as error:
         print(f"bist_bench: {error}", file=sys.stderr)
         return 1
@@ -107,13 +137,11 @@ def main(argv=None):
     failures, notes = judge(runs, expected)
     for line in notes:
         print(line)
-    nominal, slow = runs["nominal"][0], runs["slow"][0]
     print(f"failures = {failures}")
-    print(f"faults_injected = {int(nominal['faults_injected'] + slow['faults_injected'])}")
-    print(f"faults_caught = {int(nominal['faults_caught'] + slow['faults_caught'])}")
-    print(f"faults_missed = {int(nominal['faults_missed'] + slow['faults_missed'])}")
-    print(f"t_access_ns = {nominal['t_access_ns']:.3f}")
-    print(f"t_access_slow_ns = {slow['t_access_ns']:.3f}")
+    for name in ("faults_injected", "faults_caught", "faults_missed"):
+        print(f"{name} = {int(total(runs, 'nominal', name) + total(runs, 'slow', name))}")
+    print(f"t_access_ns = {slowest(runs, 'nominal'):.3f}")
+    print(f"t_access_slow_ns = {slowest(runs, 'slow'):.3f}")
     return 0
 
 
