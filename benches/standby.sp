@@ -23,8 +23,8 @@ xcore clk cen wen a3 a2 a1 a0 din15 din14 din13 din12 din11 din10 din9 din8 din7
 + vdd_ctrl vdd_row vdd_array vdd_col 0 jerram_core
 
 * self-test controller
-* It drives the core's test port (bist_*) as in the macro, so the stimulus's idle
-* test-port resistors (tcen to td0) load nothing. TEST_EN low holds it in reset.
+* It drives the core's test port (bist_*) as in the macro; the stimulus holds TEST_EN
+* low, which keeps it in reset.
 xbist clk test_en bist_start dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0 bist_tcen bist_twen bist_ta3 bist_ta2 bist_ta1
 + bist_ta0 bist_td15 bist_td14 bist_td13 bist_td12 bist_td11 bist_td10 bist_td9 bist_td8

@@ -181,9 +181,10 @@ def ramped(pts, ramp_ns):
     return pts
 
 
-def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None):
+def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None, controller=False):
     """CLK and every input pin: a PWL source and its series resistor, {r_clk} or {r_in}
-    from the deck; the test port held low through {r_in}."""
+    from the deck; the test port held low through {r_in}, or with the self-test
+    controller in the deck (controller), only TEST_EN, since the controller drives the rest."""
     s = ["* CLK and the inputs, 100 ps edges"]
     s.append(f"vclk clk_s 0 pwl({fmt_pwl(clk_pwl(len(cycles), t_end_ns, t0))})")
     s.append("rclk clk_s clk {r_clk}")
@@ -192,8 +193,12 @@ def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None):
         pts = ramped(pin_pwl(cycles, p, t_end_ns, t0, rest), ramp_ns)
         s.append(f"v{n} {n}_s 0 pwl({fmt_pwl(pts)})")
         s.append(f"r{n} {n}_s {n} {{r_in}}")
-    s += ["", "* test port idle"]
-    s += [f"r{p} {p} 0 {{r_in}}" for p in TEST_PINS]
+    if controller:
+        s += ["", "* TEST_EN low; the self-test controller drives the rest of the test port",
+              "rtest_en test_en 0 {r_in}"]
+    else:
+        s += ["", "* test port idle"]
+        s += [f"r{p} {p} 0 {{r_in}}" for p in TEST_PINS]
     return s
 
 
@@ -209,9 +214,10 @@ def read_params(cycles, t0=T0_NS):
     return s
 
 
-def stimulus_file(name, summary, cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None):
+def stimulus_file(name, summary, cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None,
+                  controller=False):
     s = [f"* {name} stimulus: {GENERATED}", f"* {summary}", ""]
-    s += pin_sources(cycles, t_end_ns, t0, ramp_ns, rest)
+    s += pin_sources(cycles, t_end_ns, t0, ramp_ns, rest, controller)
     s += ["", "* pattern timing and expected reads",
           f".csparam stimulus_end = {t_end_ns:.1f}n",
           f".csparam first_rise = {t0:.1f}n"]
@@ -267,7 +273,7 @@ def standby_stimulus():
     cyc = standby_cycles()
     t_end = rise_ns(len(cyc)) + STANDBY_NS
     return stimulus_file("standby", f"two idle cycles, then CLK low and CEN high for {STANDBY_NS:.0f} ns",
-                         cyc, t_end, rest=cyc[-1])
+                         cyc, t_end, rest=cyc[-1], controller=True)
 
 
 def startup_cycles():

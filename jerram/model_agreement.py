@@ -176,9 +176,10 @@ def model_access(workdir, p):
     result = subprocess.run(["vvp", "-n", str(workdir / "model_read.vvp")], cwd=workdir,
                             capture_output=True, text=True)
     found = figures(result.stdout)
-    if result.returncode != 0 or "t_model_ns" not in found:
+    needed = ("t_model_ns", "t_rep_model_ns", "t_data_model_ns")
+    if result.returncode != 0 or any(name not in found for name in needed):
         raise SimulationError("model read: " + result.stdout.strip() + result.stderr.strip())
-    return found["t_model_ns"] * 1e-9
+    return {name[:-3]: found[name] * 1e-9 for name in needed}
 
 
 # transistors
@@ -224,15 +225,14 @@ def main():
         # access overlap), which the cells discharge too, so it adds to the swing.
         p["dv_rep"] = vdd - p["v_trip"] + p["c_wl_rep"] * vdd / p["c_rep"]
         p.update(path_delays(workdir, p["v_trip"], cpu))
-        t_model = model_access(workdir, p)
+        model = model_access(workdir, p)
         spice = core_access(workdir, p["v_trip"], cpu)
     except SimulationError as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
 
     t_spice = spice["t_access"]
-    t_rep = p["c_rep"] * p["dv_rep"] / (p["k"] * p["i_cell"] - p["i_keep"])
-    t_data = p["c_rbl"] * p["dv_trip"] / p["i_cell"]
+    t_model = model["t_model"]
 
     # figures
     print(f"access_error_pct = {100 * abs(t_model - t_spice) / t_spice:.3f}")
@@ -251,14 +251,15 @@ def main():
 
     # each term, model beside the core's waveform
     terms = [("t_clk_rwl", p["t_clk_rwl"], spice["t_clk_rwl"]),
-             ("t_rep", t_rep, spice["t_rep"]),
+             ("t_rep", model["t_rep_model"], spice["t_rep"]),
              ("t_det", p["t_det"], spice["t_det"]),
              ("t_done_sae", p["t_done_sae"], spice["t_done_sae"]),
              ("t_sae_dout", p["t_sae_dout"], spice["t_sae_dout"])]
     for name, model_value, spice_value in terms:
         print(f"{name}_ns = {model_value * 1e9:.4f}")
         print(f"{name}_spice_ns = {spice_value * 1e9:.4f}")
-    print(f"t_data_ns = {t_data * 1e9:.4f}")
+    # the model's X check: the data column's latch input after RWL, bitline and detector
+    print(f"t_data_ns = {model['t_data_model'] * 1e9:.4f}")
 
     cost = ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items())
     print(f"model_agreement: ngspice CPU {sum(cpu.values()):.0f} s ({cost}); core array "

@@ -50,8 +50,12 @@ module jerram_model_read_tb #(
         t_rise = $realtime;
         @(dout or negedge clk);
         t_dout = $realtime;
-        if (dout === WORD && t_dout > t_rise)
+        if (dout === WORD && t_dout > t_rise) begin
             $display("t_model_ns = %0.4f", t_dout - t_rise);
+            // the model's own replica term and data column latch input (after RWL)
+            $display("t_rep_model_ns = %0.4f", dut.T_REP * 1.0e9);
+            $display("t_data_model_ns = %0.4f", dut.T_DATA * 1.0e9);
+        end
         else
             $display("jerram_model_read_tb: read of row 15 gave %h at %0.3f ns", dout, t_dout);
         $finish;

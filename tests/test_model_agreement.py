@@ -140,7 +140,10 @@ def test_model_read_bench_takes_parameters(tmp_path):
     result = run_read_bench(tmp_path, "jerram_model_read_tb.K=1.0")
     t_rep = 82.0e-15 * 0.617 / (1.0 * 77.1e-6 - 1.39e-6)
     t_acc = 0.609e-9 + t_rep + 0.377e-9 + 0.156e-9 + 0.280e-9
-    assert ma.figures(result.stdout)["t_model_ns"] == pytest.approx(t_acc * 1e9, abs=0.002)
+    found = ma.figures(result.stdout)
+    assert found["t_model_ns"] == pytest.approx(t_acc * 1e9, abs=0.002)
+    # the replica term as the model computes it, printed for the term-by-term table
+    assert found["t_rep_model_ns"] == pytest.approx(t_rep * 1e9, abs=0.0001)
 
 
 def test_late_data_column_drives_x(tmp_path):
