@@ -20,9 +20,11 @@ export ABC_AREA = 1
 export GPL_TIMING_DRIVEN = 0
 
 # The controller drives the macro's own nets, so its ports need no buffers, and the
-# strongest cells leak several times a small one's.
+# strongest cells leak several times a small one's. The delay gates leak about three
+# times buf_1 (Liberty), and the flow took them as fanout buffers.
 export DONT_BUFFER_PORTS = 1
-export DONT_USE_CELLS = sg13g2_buf_16 sg13g2_buf_8 sg13g2_inv_16 sg13g2_inv_8 sg13g2_mux2_2
+export DONT_USE_CELLS = sg13g2_buf_16 sg13g2_buf_8 sg13g2_inv_16 sg13g2_inv_8 sg13g2_mux2_2 \
+                        sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 
 # hold repair on BIST_START
 export POST_GLOBAL_PLACE_TCL = $(JERRAM_ROOT)/flow/start_buffer.tcl

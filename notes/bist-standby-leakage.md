@@ -13,3 +13,15 @@ With BIST_START sampled on CLK rise (21 flops, one buffer on that port) and area
 synthesis without timing-driven placement (277 logic cells instead of 297), the standby bench
 at ff gives idd_bist_ua = 1.491 uA (1.644 uA before the area settings) beside the core's
 1.217 uA: the macro draws 2.708 uA against 3 uA, and the controller is still above its share.
+Third attempt: the flow's fanout repair had taken six sg13g2_dlygate4sd3_1 delay gates as
+buffers (each leaks about three times a buf_1 in the kit's Liberty). With the delay gates
+on the don't-use list it places seven buf_1 instead; the standby bench at ff then gives
+idd_bist_ua = 1.452 uA (the macro 2.669 uA), and the worst hold slack rises from 0.049 to
+0.118 ns while the worst setup slack falls from 0.523 to 0.464 ns. Kept.
+What is left, by cell kind in the routed netlist: 21 flops, 57 nand2, 33 nand3, 26 nor2,
+and 62 inverters, 20 of them copies of the one CLK inverter of the fall-clocked flops,
+which the stock clock-tree step places next to each flop, and 3 dummy clock loads. The
+logic is the March sequencer, the five backgrounds' test data and the 16-bit compare
+(222 cells after synthesis). Without a supply switch for the controller, or a
+lower-leakage cell library, the 1.2 uA share is out of reach: three attempts, best
+1.452 uA, pending standby_bist_share.

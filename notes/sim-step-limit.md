@@ -52,3 +52,7 @@ Tried: the kit's PSP 103 source compiled here with OpenVAF for this machine's pr
 place of the kit's generic build (40 ns at tt, three runs side by side): 106.4 s against
 107.4 s, the same iterations and time points. Not kept: no gain, and a build for one
 processor would not run on every machine.
+Tried too, on the same 100 ns with the 50 ps limit (three runs side by side): reltol 2e-3
+(7,643 iterations), reltol 3e-3 (7,559), and abstol 1e-10 with vntol 1e-5 (7,609), against
+7,833 with the defaults: at most 3.5% fewer, since most time points sit at the step limit
+and each needs about three Newton iterations whatever the tolerances. Not kept.
