@@ -179,12 +179,15 @@ The list of expected misses is empty. The bench also checks that no output is un
 after reset, that a fault-free run ends without BIST_FAIL, and that the test port landing
 0.1 ns inside the macro's hold gives X and BIST_FAIL. With every ordered pair of words as
 aggressor and victim (`python3 -m jerram.bist_bench --all-word-pairs`, run once outside
-CI) 9,248 of 9,248 faults were caught.
+CI on the bench as committed with this datasheet) 9,248 of 9,248 faults were caught. The
+bench splits each build's faults over four simulators, and a coupling fault's run ends at
+its first BIST_FAIL; stuck-at and transition faults run the whole March, so BIST_DONE
+after a failure is checked on every cell.
 
 Through the stock flow (`flow/bist_flow.sh`, slow and fast Liberty corners, 5% derate,
-fill without decap cells) the routed controller has a worst setup slack of 0.523 ns and a
-worst hold slack of 0.049 ns, both on BIST_START, and no route or antenna violations. The
-test-port paths have 4.68 ns of setup and 8.04 ns of hold slack against the macro's 0.5 ns
+fill without decap cells) the routed controller has a worst setup slack of 0.464 ns and a
+worst hold slack of 0.118 ns, both on BIST_START, and no route or antenna violations. The
+test-port paths have 5.28 ns of setup and 8.04 ns of hold slack against the macro's 0.5 ns
 setup and 0.3 ns hold, and DOUT 0.94 ns of setup slack against the 6 ns access limit.
 
 In ngspice, the routed controller (the kit's cell netlists) with jerram_core on the

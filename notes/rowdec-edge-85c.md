@@ -11,3 +11,12 @@ array's extraction (133 and 109 ps on the schematic array, which carries gate lo
 The drawn cell is 6.9 um wide, so a wordline carries 27.8 fF (WWL) and 22.4 fF (RWL) of
 wire against the 13.6 fF estimate. Open, listed in signoff/pending (rowdec_edge); read
 access and the write rows hold with it.
+Second attempt, on the drawn array (`wl_edge` at ss 85 C, `standby` and `read_access` at
+their corners, `signoff sim`, run outside CI): the driver P at 12 um (four fingers) and
+the NAND3 stack at 2.4 um gave 144 ps (WWL) and 123 ps (RWL), and 121 ps at ss -40 C;
+read access at ss 85 C went from 2.917 to 2.899 ns. With the P alone at 9 um the WWL rose
+in 194 ps, at 14 um with a 2.0 um stack in 153 ps: past about 12 um the stack pulling the
+driver's gate down sets the edge. But the decoder's standby rose from 0.151 to 0.259 uA
+at ff 1.32 V 85 C (the macro 2.783 uA), over its 0.15 uA share of the leakage budget, to
+buy an edge that no row needs (read access has 3.1 ns to spare at ss). Not kept: the
+edge stays open in signoff/pending.
