@@ -11,7 +11,7 @@
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
 #                its routed netlist as SPICE for the standby bench
 #   make test-mode  the routed controller with jerram_core in ngspice at ss and ff, a stuck
-#                cell planted (about 40 CPU-minutes a corner; recorded in notes/test-mode.md)
+#                cell planted (about 35 CPU-minutes a corner; recorded in notes/test-mode.md)
 #   make sweep-phase  disturbance phase sweep of macro_rw at ss and sf (long; recorded in notes/)
 # Needs: ngspice, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy, pytest, klayout
 # and matplotlib, Icarus Verilog, OpenROAD-flow-scripts under $FLOW_HOME, and `signoff`,

@@ -81,7 +81,7 @@ costs a landing; *low* costs margin or time only.
      - medium
      - Re-split budget; fill without decaps; standby bench with a 0 V source per block.
      - ``standby`` with the routed controller prints its share beside the core's blocks
-       (extracted array, CI): 1.49 uA against its 1.2 uA share, 2.71 uA in all against
+       (extracted array, CI): 1.45 uA against its 1.2 uA share, 2.67 uA in all against
        3 uA (pending ``standby_bist_share``).
    * - R9
      - About 24 whole-macro transients at 2 s per simulated ns make CI about an hour.

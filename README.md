@@ -39,7 +39,7 @@ project's last run. **Source** says what was simulated: *extracted* is the macro
 hand-written schematic with the drawn array's capacitance-only extraction in place of the
 array (every macro bench), *schematic* is hand-written netlists with junction areas and
 estimated wire loads, *slice* is a schematic slice of the macro carrying the drawn array's
-extracted capacitance per line. The run: `.ci/run` on a clean clone of commit a8b1352, 2026-12-25
+extracted capacitance per line. The run: `.ci/run` on a clean clone of commit 5675023, 2026-12-26
 (`signoff run` on both configurations, all corners, 30 fixed-seed mismatch samples where
 the row asks).
 
@@ -52,12 +52,12 @@ the row asks).
 | read_access_4ns (stretch) | at most 4 ns | 2.92 ns | ss 85 C (2.90 ns at -40 C) | extracted | met |
 | hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic (cell) | met |
 | write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic (cell) | met |
-| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.71 uA (ctrl 0.24, decoder 0.15, array 0.44, columns 0.38, controller 1.49) | ff | extracted, routed controller from the kit's cell netlists | met (the controller is over its 1.2 uA share: pending) |
+| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.67 uA (ctrl 0.24, decoder 0.15, array 0.44, columns 0.38, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller and the columns are over their shares of the leakage budget: pending) |
 | average_power: tt, alternating writes and reads | at most 220 uW | 106 uW (2.13 pJ a cycle) | tt | extracted | met |
 | startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | extracted | met |
 | model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 3.5% (3.2 to 3.5% at the five corners) | ff (1.284 ns against 1.330 ns) | model against extracted | met |
 | bist_bench: March C- controller around the model, one fault at a time | 0 failures | 0 (5,408 faults, 0 missed) | | model (Icarus) | met |
-| bist_setup_slack, bist_hold_slack: routed controller, slow and fast, 5% derate | at least 0 ns | 0.523 ns, 0.049 ns | fast, slow (BIST_START) | routed (OpenSTA) | met |
+| bist_setup_slack, bist_hold_slack: routed controller, slow and fast, 5% derate | at least 0 ns | 0.464 ns, 0.118 ns | slow, fast (BIST_START) | routed (OpenSTA) | met |
 | bist_route_violations | 0 | 0 | | routed (OpenROAD) | met |
 | dout_holds (project): extra DOUT transitions in macro_rw | 0 | 0 | every corner | extracted | met |
 | bits_strobed (project): bits macro_rw strobes | 576 | 576 | every corner | extracted | met |
@@ -78,7 +78,7 @@ wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
 with `signoff sim`), over the 150 ps first-cut rule; the rows above hold with it. The read
 sense trips at 0.56 to 0.60 VDD (`sense_trip`, schematic, every corner, run outside CI). Both stand in `signoff/pending`.
 
-Cost in CI (785 CPU-minutes in all, run times of each bench's runs from the CI run's folders): macro_rw 447 (ten runs), startup 48, read_margin 41, model_agreement 36, power 27, bist_bench 26, write_end 19, write_margin 19, read_access 18, write_pulse 18, standby 10, hold_snm 4, bist_flow 2; the three faults 24 minutes of wall (the controller fault's bench rerun the longest); the drawn array's configuration about 4 minutes of wall.
+Cost in CI (707 CPU-minutes in all; each bench's figure is the sum of its runs' times from the CI run's folders, one thread a run): macro_rw 417 (ten runs), startup 45, read_margin 40, model_agreement 30, power 24, write_margin 19, read_access 17, write_end 16, write_pulse 15, standby 9, hold_snm 2, bist_flow 2, and bist_bench 4 minutes of wall with four simulators side by side (about 12 CPU-minutes measured outside CI); the three faults 9 minutes of wall; the drawn array's configuration about 4 minutes of wall.
 
 Design notes: `notes/` (design failures with cause and fix, the crossings of the
 specification's ranges, the I_off measurement, the solver's step limit). The design
@@ -94,8 +94,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 `.ci/run` is what CI runs: it installs what it uses, regenerates the array netlist and
 the bench stimulus and checks they match the committed ones, draws the array, takes the
 self-test controller through the stock flow (`make bist-flow`), runs `make check` and
-prints `signoff/pending`. Recorded: the whole `.ci/run` of commit a8b1352 passed from a clean clone (both configurations SIGNOFF PASS) in 124 min 29 s wall on 8 cores and 785 CPU-minutes, against the 30 minute and 200 CPU-minute aim and over the 120 minute limit of a landing: the self-test bench (about 25 CPU-minutes in two builds one after the other) and its fault's rerun ran alone at the end.  macro_rw costs about 3.7 s per simulated ns
-with eight runs side by side on the drawn array's extraction. Both stand in
+prints `signoff/pending`. Recorded: the whole `.ci/run` of commit 5675023 passed from a clean clone (both configurations SIGNOFF PASS) in 94 min 50 s wall on 8 cores and 707 CPU-minutes (user and system time of the whole run), against the 30 minute and 200 CPU-minute aim; the ten macro_rw runs alone take 417 CPU-minutes, so the run is bound by CPU, not by its order. macro_rw costs about 3.4 s per simulated ns
+with eight runs side by side on the drawn array's extraction (2.6 s alone, over its first
+100 ns at tt, `notes/sim-step-limit.md`). Both stand in
 `signoff/pending`; `notes/sim-step-limit.md` says why the 50 ps step limit stays.
 
 Longer runs are make targets whose results are recorded: `make sweep-phase SPAN=0.77`

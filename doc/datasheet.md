@@ -98,7 +98,7 @@ behind 2 ohm (200 mV as a stretch row), the noise of the CPU core beside the mac
 | read access | at most 6 ns (stretch 4 ns) | 2.92 ns | ss 85 C | extracted |
 | hold static noise margin at 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic, one cell |
 | write margin (VDD - WWL at the flip), mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic, one cell |
-| standby current, CLK low, CEN high | at most 3 uA | 2.708 uA with the controller | ff 1.32 V 85 C | extracted |
+| standby current, CLK low, CEN high | at most 3 uA | 2.669 uA with the controller | ff 1.32 V 85 C | extracted |
 | average power, alternating writes and reads | at most 220 uW | 106 uW (2.13 pJ a cycle) | tt 1.2 V 27 C | extracted |
 | start-up faults after a 1 us supply ramp with CLK low | 0 | 0 | every corner | extracted |
 | read margin, (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma | at least 20% | 30.6% | fs 85 C | slice |
@@ -107,7 +107,7 @@ behind 2 ohm (200 mV as a stretch row), the noise of the CPU core beside the mac
 | far-end WWL off before precharge returns, every sample | above 0 | 0.35 ns | ff 85 C | slice |
 | model read access against the transistors | within 15% | 3.5% | ff | model against extracted |
 | self-test bench failures | 0 | 0 of 5,408 faults missed | | model (Icarus) |
-| controller setup and hold slack, slow and fast, 5% derate | at least 0 | 0.523 ns, 0.049 ns | | routed (OpenSTA) |
+| controller setup and hold slack, slow and fast, 5% derate | at least 0 | 0.464 ns, 0.118 ns | | routed (OpenSTA) |
 | controller route and antenna violations | 0 | 0 | | routed (OpenROAD) |
 
 ### Read access against corner
@@ -193,8 +193,8 @@ setup and 0.3 ns hold, and DOUT 0.94 ns of setup slack against the 6 ns access l
 In ngspice, the routed controller (the kit's cell netlists) with jerram_core on the
 extracted array found a cell held at 1 in word 1 at ss and at ff: BIST_FAIL rose with
 BIST_ADDR = 1 on the compare of the first r0 of that word (`make test-mode`, not a CI row,
-run on the controller routed before the flow's last change of settings;
-`notes/test-mode.md`).
+run on 2026-12-26 on the controller netlist the flow writes now, about 33 CPU-minutes a
+corner; `notes/test-mode.md`).
 
 ## Power
 
@@ -208,11 +208,11 @@ specification asks.
 | decoder and wordline drivers | 0.151 uA | 22.7 uW |
 | array and replica cells | 0.442 uA | 1.8 uW |
 | column periphery and replica periphery | 0.384 uA | 37.2 uW |
-| self-test controller (routed, 21 flops, fill without decaps) | 1.491 uA | not included |
-| total | 2.708 uA | 106.3 uW |
+| self-test controller (routed, 21 flops, fill without decaps) | 1.452 uA | not included |
+| total | 2.669 uA | 106.3 uW |
 
-The controller is above the 1.2 uA share it was given; the macro stays under its 3 uA
-limit.
+The controller and the column periphery are above the shares of the leakage budget they
+were given (1.2 uA and 0.15 uA); the macro stays under its 3 uA limit.
 
 ## Area
 
