@@ -52,7 +52,7 @@ the row asks).
 | read_access_4ns (stretch) | at most 4 ns | 2.92 ns | ss 85 C (2.90 ns at -40 C) | extracted | met |
 | hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic (cell) | met |
 | write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic (cell) | met |
-| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.67 uA (ctrl 0.24, decoder 0.15, array 0.44, columns 0.38, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller and the columns are over their shares of the leakage budget: pending) |
+| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.67 uA (ctrl 0.24, decoder 0.15, array 0.44, columns 0.38, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
 | average_power: tt, alternating writes and reads | at most 220 uW | 106 uW (2.13 pJ a cycle) | tt | extracted | met |
 | startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | extracted | met |
 | model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 3.5% (3.2 to 3.5% at the five corners) | ff (1.284 ns against 1.330 ns) | model against extracted | met |
