@@ -20,3 +20,10 @@ driver's gate down sets the edge. But the decoder's standby rose from 0.151 to 0
 at ff 1.32 V 85 C (the macro 2.783 uA), over its 0.15 uA share of the leakage budget, to
 buy an edge that no row needs (read access has 3.1 ns to spare at ss). Not kept: the
 edge stays open in signoff/pending.
+Third attempt, the same way: the gate stack alone at 2.4 um (driver P 6 um) gave 198 ps,
+and with the driver P at 9 um 161 ps (WWL) and 134 ps (RWL), with the decoder's standby at
+0.211 uA. Drive and leakage grow together in the driver P (L = 0.3 um has the best on/off
+ratio of the lv PMOS, notes/leakage-ioff.md), and the decoder already takes its whole
+0.15 uA share with the 6 um driver: on this cell pitch the 150 ps rule and the decoder's
+leakage share cannot both be met. Three attempts, best 144 ps for 0.108 uA more standby;
+the rule stays open in signoff/pending with the drawn design's 219 ps.
