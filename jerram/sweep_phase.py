@@ -11,6 +11,7 @@ shift of {tdist} by 0.77 ns moves every edge onto the next grid point.
 Run: python3 -m jerram.sweep_phase [-j N] [--span NS]
 """
 
+import argparse
 import re
 import subprocess
 import sys
@@ -33,9 +34,13 @@ def one(corner, tdist):
     return corner, tdist, res.returncode, figs
 
 
-def main(argv):
-    jobs = int(argv[argv.index("-j") + 1]) if "-j" in argv else 4
-    span = float(argv[argv.index("--span") + 1]) if "--span" in argv else BEAT_NS
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("-j", type=int, default=4, dest="jobs", help="runs at a time (default 4)")
+    parser.add_argument("--span", type=float, default=BEAT_NS,
+                        help=f"ns of phase to sweep (default one beat, {BEAT_NS:.2f} ns)")
+    args = parser.parse_args(argv)
+    jobs, span = args.jobs, args.span
     points = [(c, round(i * STEP_NS, 2)) for c in CORNERS for i in range(int(span / STEP_NS) + 1)]
     with ThreadPoolExecutor(jobs) as ex:
         results = list(ex.map(lambda p: one(*p), points))
@@ -64,4 +69,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())
