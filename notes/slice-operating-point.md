@@ -9,3 +9,11 @@ Fix: `.option rshunt=1e10` in the three slice decks, a 10 Gohm shunt on every no
 After: all 60 cold read_margin samples and all 120 write samples converge. The read margin of
 the samples that converged before moved by less than 0.1 point; the write flip time moved by
 about 2% (4 ps), which is of the order of the 50 ps step limit's interpolation error.
+
+Later, where a slice run's time goes (one read_margin sample at ss -40 C from the CI run of
+2026-12-26, rerun alone with `rusage`): 17.4 s in all, 3.4 s reading the netlist and the
+kit's models, about 8.3 s in the operating point (the direct Newton step fails and dynamic
+gmin stepping takes over: 435 of the run's 1,053 iterations) and 5.7 s in the transient
+(618 iterations, 132 time points). So the operating point, not the model loading, is the
+larger half. `.option noopiter` (straight to gmin stepping) took 16.0 s with the same
+margin_pct (57.92); `itl1=20` saved nothing. Neither is in the decks yet.
