@@ -76,7 +76,10 @@ wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
 (notes/array-extracted-capacitance.md). On the drawn array the far-row wordline rises
 (10-90%) in 219 ps (WWL) and 182 ps (RWL) at ss 85 C (`wl_edge`, extracted, run outside CI
 with `signoff sim`), over the 150 ps first-cut rule; the rows above hold with it. The read
-sense trips at 0.56 to 0.60 VDD (`sense_trip`, schematic, every corner, run outside CI). Both stand in `signoff/pending`.
+sense trips at 0.56 to 0.60 VDD (`sense_trip`, schematic, every corner, run outside CI). Both stand in `signoff/pending`,
+out of reach after three recorded attempts each: a faster wordline costs the decoder more than its
+share of standby current, and a static sense inverter's trip at ss stays near VDD - |Vtp|
+(`notes/rowdec-edge-85c.md`, `notes/sense-trip.md`).
 
 Cost in CI (707 CPU-minutes in all; each bench's figure is the sum of its runs' times from the CI run's folders, one thread a run): macro_rw 417 (ten runs), startup 45, read_margin 40, model_agreement 30, power 24, write_margin 19, read_access 17, write_end 16, write_pulse 15, standby 9, hold_snm 2, bist_flow 2, and bist_bench 4 minutes of wall with four simulators side by side (about 12 CPU-minutes measured outside CI); the three faults 9 minutes of wall; the drawn array's configuration about 4 minutes of wall.
 
