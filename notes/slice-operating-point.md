@@ -17,3 +17,11 @@ gmin stepping takes over: 435 of the run's 1,053 iterations) and 5.7 s in the tr
 (618 iterations, 132 time points). So the operating point, not the model loading, is the
 larger half. `.option noopiter` (straight to gmin stepping) took 16.0 s with the same
 margin_pct (57.92); `itl1=20` saved nothing. Neither is in the decks yet.
+A guess from another sample does what the options do not: the operating point of sample 1
+at ss -40 C, written by ngspice's `wrnodev` (698 node voltages) and given to sample 2 as
+`.nodeset` lines (the cells' and latches' `.ic` lines still win on their nodes), let the
+direct Newton step converge in 17 iterations without gmin stepping; sample 2 ran in 9.4 s
+against 15.1 s, with the same margin_pct (77.329). A `.nodeset` is only a starting guess,
+so a stale one costs time, never a wrong figure. Not in the decks yet: one guess a corner
+for the slices (and the same for standby, the core read and test_mode) would take about a
+third off each run.
