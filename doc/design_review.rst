@@ -87,7 +87,9 @@ costs a landing; *low* costs margin or time only.
      - About 24 whole-macro transients at 2 s per simulated ns make CI about an hour.
      - medium
      - Step limit set by the circuit, ``.save`` of measured nodes, one thread a run.
-     - The whole ``.ci/run`` wall time and macro_rw's s/ns in the README.
+     - The whole ``.ci/run`` wall time and macro_rw's s/ns in the README: clean-clone CI of
+       commit 5675023, 94 min 50 s and 707 CPU-minutes, macro_rw 3.4 s per simulated ns
+       (extracted array; over the aim: pending ``ci_time``, ``sim_speed``).
    * - R10
      - Writing a 1 over a 0: the undriven write bitline droops to about 0.65 V (ss -40 C)
        while WWL is on, so the written node is held by the weak pull-up alone.

@@ -102,13 +102,10 @@ def run_builds(builds, shards, jobs, out):
         return {f"{build} shard {shard}": result for (build, shard), result in zip(work, results)}
 
 
-def total(runs, build, name):
-    return sum(figures[name] for key, (figures, _, _) in runs.items() if key.startswith(build + " "))
-
-
 def slowest(runs, build):
+    """The longest read access any shard of the build saw."""
     return max(figures["t_access_ns"] for key, (figures, _, _) in runs.items()
-               if key.startswith(build + " "))
+               if key.startswith(f"{build} shard "))
 
 
 def main(argv=None):
@@ -139,7 +136,7 @@ def main(argv=None):
         print(line)
     print(f"failures = {failures}")
     for name in ("faults_injected", "faults_caught", "faults_missed"):
-        print(f"{name} = {int(total(runs, 'nominal', name) + total(runs, 'slow', name))}")
+        print(f"{name} = {int(sum(figures[name] for figures, _, _ in runs.values()))}")
     print(f"t_access_ns = {slowest(runs, 'nominal'):.3f}")
     print(f"t_access_slow_ns = {slowest(runs, 'slow'):.3f}")
     return 0

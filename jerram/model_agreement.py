@@ -179,7 +179,9 @@ def model_access(workdir, p):
     needed = ("t_model_ns", "t_rep_model_ns", "t_data_model_ns")
     if result.returncode != 0 or any(name not in found for name in needed):
         raise SimulationError("model read: " + result.stdout.strip() + result.stderr.strip())
-    return {name[:-3]: found[name] * 1e-9 for name in needed}
+    return {"t_model": found["t_model_ns"] * 1e-9,
+            "t_rep_model": found["t_rep_model_ns"] * 1e-9,
+            "t_data_model": found["t_data_model_ns"] * 1e-9}
 
 
 # transistors

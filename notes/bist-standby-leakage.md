@@ -15,7 +15,8 @@ at ff gives idd_bist_ua = 1.491 uA (1.644 uA before the area settings) beside th
 1.217 uA: the macro draws 2.708 uA against 3 uA, and the controller is still above its share.
 Third attempt: the flow's fanout repair had taken six sg13g2_dlygate4sd3_1 delay gates as
 buffers (each leaks about three times a buf_1 in the kit's Liberty). With the delay gates
-on the don't-use list it places seven buf_1 instead; the standby bench at ff then gives
+on the don't-use list it places seven buf_1 instead; the standby bench at ff (extracted
+array, `signoff sim`, outside CI, and the same in the CI run of 2026-12-26) then gives
 idd_bist_ua = 1.452 uA (the macro 2.669 uA), and the worst hold slack rises from 0.049 to
 0.118 ns while the worst setup slack falls from 0.523 to 0.464 ns. Kept.
 What is left, by cell kind in the routed netlist: 21 flops, 57 nand2, 33 nand3, 26 nor2,

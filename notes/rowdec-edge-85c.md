@@ -11,7 +11,7 @@ array's extraction (133 and 109 ps on the schematic array, which carries gate lo
 The drawn cell is 6.9 um wide, so a wordline carries 27.8 fF (WWL) and 22.4 fF (RWL) of
 wire against the 13.6 fF estimate. Open, listed in signoff/pending (rowdec_edge); read
 access and the write rows hold with it.
-Second attempt, on the drawn array (`wl_edge` at ss 85 C, `standby` and `read_access` at
+Second attempt, on the drawn array's extraction (`wl_edge` at ss 85 C, `standby` and `read_access` at
 their corners, `signoff sim`, run outside CI): the driver P at 12 um (four fingers) and
 the NAND3 stack at 2.4 um gave 144 ps (WWL) and 123 ps (RWL), and 121 ps at ss -40 C;
 read access at ss 85 C went from 2.917 to 2.899 ns. With the P alone at 9 um the WWL rose

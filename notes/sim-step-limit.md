@@ -40,7 +40,8 @@ at a time or a few side by side): at ss -40 C 12,129 iterations and 4,741 time p
 542 s, against 25,898 and 11,578 in 1,018 s with 100 ps. The bench now uses 250 ps.
 startup judges only faults (wordlines, precharge, the first write and read), not timing.
 
-Later, where the time goes (macro_rw at tt, first 100 ns, run alone, `rusage all`): 263 s
+Later, where the time goes (macro_rw at tt on the drawn array's extraction: the deck
+`signoff sim` wrote, cut to its first 100 ns and rerun alone outside CI with `rusage all`): 263 s
 of transient, 7,833 Newton iterations over 2,317 time points (3.4 a point; 2,000 points are
 the least the 50 ps limit allows), and 226 s of it in loading the matrix: 29 ms an
 iteration for about 3,700 PSP transistors, 73% of them the array's. A sampling profile
@@ -49,7 +50,7 @@ the maths library it calls; factor and solve take 10%. The cost is the device ev
 themselves, and the step limit sets only part of their count (the 200 ps trials above took
 8,078 iterations against 10,148).
 Tried: the kit's PSP 103 source compiled here with OpenVAF for this machine's processor in
-place of the kit's generic build (40 ns at tt, three runs side by side): 106.4 s against
+place of the kit's generic build (the same deck cut to 40 ns, three runs side by side): 106.4 s against
 107.4 s, the same iterations and time points. Not kept: no gain, and a build for one
 processor would not run on every machine.
 Tried too, on the same 100 ns with the 50 ps limit (three runs side by side): reltol 2e-3
