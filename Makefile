@@ -1,6 +1,7 @@
 # jerram: 16 x 16 SRAM hard macro on IHP SG13G2 (sg13_lv).
 #   make demo    macro_rw at the typical corner: each address's written and read word
 #   make check   the product code's tests, then every sign-off configuration in signoff/
+#                side by side (logs in build/signoff-logs/, printed when all have ended)
 #   make layout  draw jerram_array (build/layout/jerram_array.gds) and check the kit's LU.b
 #                and wide-metal spacing rules on it with jerram/layout_rules.py
 #   make cells   regenerate cells/jerram_array.sp from jerram/array_netlist.py
@@ -30,8 +31,28 @@ demo: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout bist-flow
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j $$(nproc) $$c; done
+# The configurations run side by side, each into its own log, printed whole when all have
+# ended. signoff hands its runs out in the order of the rows, and the locked rows' ten
+# macro_rw runs (about 35 CPU-minutes each) come first: the model configuration gets at
+# least ten runs at once, so that on 8 cores two of them no longer wait for the first eight
+# and end last. The drawn blocks' configurations run while the self-test flow builds the
+# routed controller that the macro's standby bench needs.
+MODEL_CONFIG := signoff/jerram.toml
+DRAWN_CONFIGS := $(filter-out $(MODEL_CONFIG),$(CONFIGS))
+MODEL_JOBS = $$(( $$(nproc) > 10 ? $$(nproc) : 10 ))
+LOGS := build/signoff-logs
+
+signoff: layout
+	@mkdir -p $(LOGS); rm -f $(LOGS)/*.log; \
+	( $(MAKE) -s bist-flow > $(LOGS)/bist-flow.log 2>&1 && \
+	  signoff run -j $(MODEL_JOBS) $(MODEL_CONFIG) > $(LOGS)/jerram.log 2>&1 ) & model=$$!; \
+	( status=0; for c in $(DRAWN_CONFIGS); do \
+	    signoff run -j 2 $$c > $(LOGS)/$$(basename $$c .toml).log 2>&1 || status=1; done; \
+	  exit $$status ) & drawn=$$!; \
+	status=0; wait $$model || status=1; wait $$drawn || status=1; \
+	for log in bist-flow jerram $(patsubst signoff/%.toml,%,$(DRAWN_CONFIGS)); do \
+	    echo "== $(LOGS)/$$log.log"; cat $(LOGS)/$$log.log 2>/dev/null || echo "(not written)"; done; \
+	exit $$status
 
 check: test signoff
 
