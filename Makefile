@@ -10,7 +10,7 @@
 #                plots from the last whole signoff run (BUILD=build/signoff/jerram)
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
 #                its routed netlist as SPICE for the standby bench
-#   make test-mode  the routed controller with jerram_core in ngspice at ss and ff, a stuck
+#   make test-mode  jerram_macro (the routed controller with jerram_core) in ngspice at ss and ff, a stuck
 #                cell planted (about 35 CPU-minutes a corner; recorded in notes/test-mode.md)
 #   make sweep-phase  disturbance phase sweep of macro_rw at ss and sf (long; recorded in notes/)
 # Needs: ngspice, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy, pytest, klayout

@@ -1,11 +1,12 @@
-* standby: leakage of jerram_core and the routed controller, CLK stopped low, CEN high, TEST_EN low
+* standby: leakage of jerram_macro (the core and its routed controller), CLK stopped low, CEN high, TEST_EN low
 .csparam vdd_c = {vdd}
 .include $ROOT/cells/jerram_core.sp
 .include $ROOT/build/flow/jerram_bist_routed.sp
+.include $ROOT/cells/jerram_macro.sp
 
 * supply
-* The corner's VDD through 2 ohm, no disturbance; one node feeds the four supply pins
-* and the controller, each through its own 0 V source.
+* The corner's VDD through 2 ohm, no disturbance; one node feeds the five supply pins,
+* each through its own 0 V source.
 vsup vdd_s 0 dc {vdd}
 rsup vdd_s vdd 2
 vpin_ctrl  vdd vdd_ctrl  0
@@ -15,21 +16,12 @@ vpin_col   vdd vdd_col   0
 vpin_bist  vdd vdd_bist  0
 
 * macro under test
-xcore clk cen wen a3 a2 a1 a0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6
+* The stimulus holds TEST_EN low, which keeps the self-test controller in reset.
+xmacro clk cen wen a3 a2 a1 a0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6
 + din5 din4 din3 din2 din1 din0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 test_en bist_tcen bist_twen bist_ta3
-+ bist_ta2 bist_ta1 bist_ta0 bist_td15 bist_td14 bist_td13 bist_td12 bist_td11 bist_td10
-+ bist_td9 bist_td8 bist_td7 bist_td6 bist_td5 bist_td4 bist_td3 bist_td2 bist_td1 bist_td0
-+ vdd_ctrl vdd_row vdd_array vdd_col 0 jerram_core
-
-* self-test controller
-* It drives the core's test port (bist_*) as in the macro; the stimulus holds TEST_EN
-* low, which keeps it in reset.
-xbist clk test_en bist_start dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
-+ dout6 dout5 dout4 dout3 dout2 dout1 dout0 bist_tcen bist_twen bist_ta3 bist_ta2 bist_ta1
-+ bist_ta0 bist_td15 bist_td14 bist_td13 bist_td12 bist_td11 bist_td10 bist_td9 bist_td8
-+ bist_td7 bist_td6 bist_td5 bist_td4 bist_td3 bist_td2 bist_td1 bist_td0 bist_done
-+ bist_fail bist_addr3 bist_addr2 bist_addr1 bist_addr0 vdd_bist 0 jerram_bist_routed
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 test_en bist_start bist_done bist_fail
++ bist_addr3 bist_addr2 bist_addr1 bist_addr0 vdd_ctrl vdd_row vdd_array vdd_col vdd_bist 0
++ jerram_macro
 rbist_start bist_start 0 {r_in}
 
 * status loads
@@ -96,7 +88,7 @@ while r < 16
   let c = 0
   while c < 16
     let expected = floor(word_stored / weight) - 2 * floor(word_stored / (2 * weight))
-    let q = v(xcore.xarray.xc_r{$&r}_c{$&c}{$sep}q)
+    let q = v(xmacro.xcore.xarray.xc_r{$&r}_c{$&c}{$sep}q)
     let q_end = q[$&last]
     let state_errors = state_errors + expected * (q_end lt 0.7 * vdd_c) + (1 - expected) * (q_end gt 0.3 * vdd_c)
     let weight = 2 * weight

@@ -1,11 +1,12 @@
-* test_mode: the routed self-test controller with jerram_core finds a cell stuck at 1 at its address
+* test_mode: jerram_macro's routed self-test controller finds a cell stuck at 1 at its address
 .csparam vdd_c = {vdd}
 .include $ROOT/cells/jerram_core.sp
 .include $ROOT/build/flow/jerram_bist_routed.sp
+.include $ROOT/cells/jerram_macro.sp
 
 * supply
-* The corner's VDD through 2 ohm, no disturbance; one node feeds the macro's four supply
-* pins and the controller, each through its own 0 V source.
+* The corner's VDD through 2 ohm, no disturbance; one node feeds the macro's five supply
+* pins, each through its own 0 V source.
 vsup vdd_s 0 dc {vdd}
 rsup vdd_s vdd 2
 vpin_ctrl  vdd vdd_ctrl  0
@@ -54,17 +55,11 @@ rdin1  pin_low din1  1k
 rdin0  pin_low din0  1k
 
 * macro under test
-xcore clk cen wen a3 a2 a1 a0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6
+xmacro clk cen wen a3 a2 a1 a0 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6
 + din5 din4 din3 din2 din1 din0 dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 test_en tcen twen ta3 ta2 ta1 ta0 td15
-+ td14 td13 td12 td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0 vdd_ctrl vdd_row
-+ vdd_array vdd_col 0 jerram_core
-
-* self-test controller, routed
-xbist clk test_en bist_start dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7
-+ dout6 dout5 dout4 dout3 dout2 dout1 dout0 tcen twen ta3 ta2 ta1 ta0 td15 td14 td13 td12
-+ td11 td10 td9 td8 td7 td6 td5 td4 td3 td2 td1 td0 bist_done bist_fail bist_addr3
-+ bist_addr2 bist_addr1 bist_addr0 vdd_bist 0 jerram_bist_routed
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 test_en bist_start bist_done bist_fail
++ bist_addr3 bist_addr2 bist_addr1 bist_addr0 vdd_ctrl vdd_row vdd_array vdd_col vdd_bist 0
++ jerram_macro
 
 * DOUT loads
 cdout15 dout15 0 20f
@@ -93,15 +88,15 @@ cdout0  dout0  0 20f
 * Q starts at 1 and is held there by a source through 100 ohm, which the write driver
 * and the access pair cannot pull down, so the first element's w0 leaves a 1 behind.
 vstuck stuck_s 0 dc {vdd}
-rstuck stuck_s xcore.xarray.xc_r1_c5_q 100
+rstuck stuck_s xmacro.xcore.xarray.xc_r1_c5_q 100
 .csparam stuck_word = 1
 .csparam stuck_bit = 5
 
-.save v(tcen) v(twen) v(ta3) v(ta2) v(ta1) v(ta0)
+.save v(xmacro.tcen) v(xmacro.twen) v(xmacro.ta3) v(xmacro.ta2) v(xmacro.ta1) v(xmacro.ta0)
 .save v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8)
 .save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .save v(bist_done) v(bist_fail) v(bist_addr3) v(bist_addr2) v(bist_addr1) v(bist_addr0)
-.save v(xcore.xarray.xc_r1_c5_q)
+.save v(xmacro.xcore.xarray.xc_r1_c5_q)
 .control
 set num_threads=1
 * run length
@@ -143,16 +138,16 @@ while k le falls
   if (wave[$&index] gt vmid) and (fail_fall_ns lt 0)
     let fail_fall_ns = floor((k - 1) * period * 1e9 + 0.5)
   end
-  let wave = v(tcen)
+  let wave = v(xmacro.tcen)
   let cen_level = wave[$&index]
-  let wave = v(twen)
+  let wave = v(xmacro.twen)
   let wen_level = wave[$&index]
   if (cen_level lt vmid) and (wen_level gt vmid)
     let address = 0
     let weight = 1
     let b = 0
     while b < 4
-      let wave = v(ta{$&b})
+      let wave = v(xmacro.ta{$&b})
       let level = wave[$&index]
       let address = address + (level gt vmid) * weight
       let weight = 2 * weight
@@ -199,7 +194,7 @@ while b < 4
   let weight = 2 * weight
   let b = b + 1
 end
-let wave = v(xcore.xarray.xc_r1_c5_q)
+let wave = v(xmacro.xcore.xarray.xc_r1_c5_q)
 let stuck_q = wave[$&last] / vdd_c
 
 * figures

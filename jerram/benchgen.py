@@ -5,8 +5,8 @@ pins; their stimulus is a list of cycles turned into piecewise-linear sources, w
 no one writes by hand. This module holds that pattern logic and writes, for each
 bench, the pins' sources and the pattern's timing and expected words as .csparam
 lines; the decks in benches/ are written by hand and include these files. For the
-standby bench it also writes tests/cases/standby_state.inc, the stored words set with
-.ic on every cell's Q and QB.
+standby and test_mode benches, which run jerram_macro, it also writes
+tests/cases/standby_state.inc, the stored words set with .ic on every cell's Q and QB.
 
 Pin timing follows the architecture's timing budget: CLK rises every 20 ns (50 MHz)
 and stays high 8 ns, the shortest high phase allowed; each input holds its valid value
@@ -293,11 +293,14 @@ def startup_stimulus():
 NAMES = "drawn"        # node names of the array the macro benches simulate
 
 
+ARRAY_PATH = "xmacro.xcore.xarray"   # the array inside jerram_macro, as standby and test_mode place it
+
+
 def storage_node(row, col, side, names=NAMES):
-    """A cell's storage node as the macro decks probe it: the schematic's hierarchy,
-    or the flat extracted array's x1_n style names."""
+    """A cell's storage node as the standby and test_mode decks probe it: the schematic's
+    hierarchy, or the flat extracted array's x1_n style names."""
     sep = "." if names == "schematic" else "_"
-    return f"xcore.xarray.xc_r{row}_c{col}{sep}{side}"
+    return f"{ARRAY_PATH}.xc_r{row}_c{col}{sep}{side}"
 
 
 def standby_state(names=NAMES):

@@ -200,7 +200,7 @@ def test_a_garbled_stimulus_file_is_caught():
 
 def test_standby_state_sets_every_cell_to_its_word():
     text = (CASES / "standby_state.inc").read_text()
-    ic = re.findall(r"v\(xcore\.xarray\.xc_r(\d+)_c(\d+)_(q|qb)\)=(\{vdd\}|0)", text)
+    ic = re.findall(r"v\(xmacro\.xcore\.xarray\.xc_r(\d+)_c(\d+)_(q|qb)\)=(\{vdd\}|0)", text)
     assert len(ic) == 2 * 256
     level = {(int(r), int(c), side): v == "{vdd}" for r, c, side, v in ic}
     for r in range(16):
@@ -214,13 +214,13 @@ def test_standby_state_sets_every_cell_to_its_word():
 
 def test_standby_state_names_the_schematic_array_on_request():
     text = bg.standby_state("schematic")
-    assert "v(xcore.xarray.xc_r3_c4.q)" in text and "v(xcore.xarray.xc_r3_c4.qb)" in text
-    assert "v(xcore.xarray.xc_r3_c4_q)" not in text and ".csparam drawn_names = 0" in text
+    assert "v(xmacro.xcore.xarray.xc_r3_c4.q)" in text and "v(xmacro.xcore.xarray.xc_r3_c4.qb)" in text
+    assert "v(xmacro.xcore.xarray.xc_r3_c4_q)" not in text and ".csparam drawn_names = 0" in text
 
 
 def test_standby_deck_probes_the_nodes_the_state_file_sets():
     deck = (ROOT / "benches" / "standby.sp").read_text()
-    probe = re.search(r"v\((xcore\.xarray\.xc_r\{\$&r\}_c\{\$&c\}\{\$sep\}q)\)", deck).group(1)
+    probe = re.search(r"v\((xmacro\.xcore\.xarray\.xc_r\{\$&r\}_c\{\$&c\}\{\$sep\}q)\)", deck).group(1)
     for names, sep in (("schematic", "."), ("drawn", "_")):
         node = probe.replace("{$&r}", "7").replace("{$&c}", "11").replace("{$sep}", sep)
         assert node == bg.storage_node(7, 11, "q", names)

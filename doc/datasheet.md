@@ -46,9 +46,11 @@ line, and precharge returns only after the far end of the wordline is below thre
 | BIST_ADDR[3:0] | output | address of the first mismatching read (registered) |
 | VDD, VSS | supply | one supply, no other bias |
 
-The transistor netlist `jerram_core` splits VDD into VDD_CTRL, VDD_ROW, VDD_ARRAY and
-VDD_COL so that the benches can measure each block's current; they are one net in use. Its
-test port (TCEN, TWEN, TA, TD) is the self-test controller's output.
+The transistor netlist of the whole macro, `jerram_macro`, places `jerram_core` and the
+routed self-test controller and splits VDD into VDD_CTRL, VDD_ROW, VDD_ARRAY, VDD_COL and
+VDD_BIST (the controller) so that the benches can measure each block's current; they are one
+net in use. The core's test port (TCEN, TWEN, TA, TD) is an internal net driven by the
+controller.
 
 ## Timing
 
