@@ -209,13 +209,16 @@ specification asks.
 | control, input latches and test mux | 0.241 uA | 44.6 uW |
 | decoder and wordline drivers | 0.151 uA | 22.7 uW |
 | array and replica cells | 0.442 uA | 1.8 uW |
-| column periphery and replica periphery (in standby with the array cells' write-access leakage, about 0.22 uA, which flows through the precharge) | 0.384 uA | 37.2 uW |
+| column periphery and replica periphery (in standby with the array cells' leakage into the precharged bitlines, about 0.22 uA: 0.14 uA write access, 0.09 uA read buffers) | 0.384 uA | 37.2 uW |
 | self-test controller (routed, 21 flops, fill without decaps) | 1.452 uA | not included |
 | total | 2.669 uA | 106.3 uW |
 
 The controller is above the 1.2 uA share of the leakage budget it was given, and the array,
-counted with its write-access leakage as the budget counts it (about 0.67 uA), above its
-0.5 uA (`notes/standby-column-pin.md`); the macro stays under its 3 uA limit.
+counted with its cells' leakage into the precharged bitlines (about 0.67 uA, or 0.58 uA with
+the write-access leakage alone), above its 0.5 uA (`notes/standby-column-pin.md`); the macro
+stays under its 3 uA limit. Write bitlines left floating in standby would save about 0.11 uA
+for a precharge before the first write; holding them low would save nothing
+(`notes/standby-write-bitlines.md`, one column scaled by 16). The sequence keeps them precharged.
 
 ## Area
 

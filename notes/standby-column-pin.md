@@ -12,7 +12,8 @@ Measured in a scratch deck not kept in the project (one column's jerram_pre, jer
 jerram_sense, schematic, with and without 16 jerram_cell on its bitlines, alternate cells
 holding 0 and 1, CLK-low levels: PRE_B, WE, SAE and D low; ff 1.32 V 85 C; averaged over
 5 ns of a transient): precharge supply 1.9 nA alone and 15.9 nA with the cells (about
-14 nA of write-access leakage a column), sense 6.4 nA, write driver 0.5 nA, the 16 cells'
+14 nA a column: 8.5 nA of write-access leakage and 5.5 nA of the read buffers' leakage
+into RBL, `notes/standby-write-bitlines.md`), sense 6.4 nA, write driver 0.5 nA, the 16 cells'
 own supply 26 nA.
 So, counted as the budget counts, the array takes about 0.44 + 16 x 0.014 = 0.67 uA against
 0.5 uA and the column periphery about 0.16 uA against 0.15 uA; the macro stays at 2.67 uA
