@@ -1,5 +1,6 @@
 # jerram: 16 x 16 SRAM hard macro on IHP SG13G2 (sg13_lv).
 #   make demo    macro_rw at the typical corner: each address's written and read word
+#                (one run on one core, about 30 CPU-minutes, its progress every minute)
 #   make check   the product code's tests, then every sign-off configuration in signoff/
 #   make layout  draw jerram_array (build/layout/jerram_array.gds) and check the kit's LU.b
 #                and wide-metal spacing rules on it with jerram/layout_rules.py

@@ -91,7 +91,7 @@ review table is `doc/design_review.rst`.
 
 Two commands do all the set-up on a fresh machine with the tools below:
 
-    make demo     # macro_rw at the typical corner: each address's written and read word
+    make demo     # macro_rw at the typical corner: each address's written and read word (30 CPU-minutes, one core)
     make check    # the product code's tests, then `signoff run` on each configuration in signoff/
 
 `.ci/run` is what CI runs: it installs what it uses, regenerates the array netlist and
