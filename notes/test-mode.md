@@ -1,7 +1,7 @@
 # Test mode: the routed controller finds a stuck cell
 
-The `test_mode` bench (benches/test_mode.sp) runs the routed self-test controller,
-simulated from the kit's standard-cell netlists, against jerram_core with the drawn
+The `test_mode` bench (benches/test_mode.sp) runs jerram_macro, the routed self-test
+controller simulated from the kit's standard-cell netlists with jerram_core on the drawn
 array's extracted capacitance, in ngspice. Both share one supply through 2 ohm. CLK comes
 through 200 ohm with 100 ps edges at 50 MHz, TEST_EN and BIST_START through 1 kohm, and
 the functional pins are held idle. The array starts from the standby bench's stored
@@ -31,6 +31,12 @@ Words are in hex. Both runs are on the extracted array (capacitance only) with t
 schematic periphery. At both corners the r0 of word 0 read back 0 and left BIST_FAIL low,
 and the r0 of word 1 read bit 5 as 1, so the controller raised BIST_FAIL with BIST_ADDR = 1
 at that read's compare edge.
+
+The table's runs wired the controller to jerram_core in the bench itself. With jerram_macro
+in its place the bench was run again at ff only (`signoff sim signoff/jerram.toml test_mode
+--corner ff --samples 0 -j 1`, 2026-12-26, the same controller netlist, md5 a854ab30, beside
+one other simulation): word 0 read 0000, word 1 read 0020, BIST_FAIL set at the CLK fall at
+460 ns with BIST_ADDR = 1, in 26.5 minutes. ss was not run again.
 
 Earlier, on the netlist routed before the flow's last two changes of settings (md5
 f9beb5881bfc590a97fd8bfcf3fe827a), the same runs gave the same reads and the same
