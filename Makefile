@@ -1,5 +1,6 @@
 # jerram: 16 x 16 SRAM hard macro on IHP SG13G2 (sg13_lv).
 #   make demo    macro_rw at the typical corner: each address's written and read word
+#                (one run on one core, about 30 CPU-minutes, its progress every minute)
 #   make check   the product code's tests, then every sign-off configuration in signoff/
 #                side by side (logs in build/signoff-logs/, printed when all have ended)
 #   make layout  draw jerram_array (build/layout/jerram_array.gds) and check the kit's LU.b
@@ -11,7 +12,7 @@
 #                plots from the last whole signoff run (BUILD=build/signoff/jerram)
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
 #                its routed netlist as SPICE for the standby bench
-#   make test-mode  the routed controller with jerram_core in ngspice at ss and ff, a stuck
+#   make test-mode  jerram_macro (the routed controller with jerram_core) in ngspice at ss and ff, a stuck
 #                cell planted (about 35 CPU-minutes a corner; recorded in notes/test-mode.md)
 #   make sweep-phase  disturbance phase sweep of macro_rw at ss and sf (long; recorded in notes/)
 # Needs: ngspice, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy, pytest, klayout

@@ -46,9 +46,11 @@ line, and precharge returns only after the far end of the wordline is below thre
 | BIST_ADDR[3:0] | output | address of the first mismatching read (registered) |
 | VDD, VSS | supply | one supply, no other bias |
 
-The transistor netlist `jerram_core` splits VDD into VDD_CTRL, VDD_ROW, VDD_ARRAY and
-VDD_COL so that the benches can measure each block's current; they are one net in use. Its
-test port (TCEN, TWEN, TA, TD) is the self-test controller's output.
+The transistor netlist of the whole macro, `jerram_macro`, places `jerram_core` and the
+routed self-test controller and splits VDD into VDD_CTRL, VDD_ROW, VDD_ARRAY, VDD_COL and
+VDD_BIST (the controller) so that the benches can measure each block's current; they are one
+net in use. The core's test port (TCEN, TWEN, TA, TD) is an internal net driven by the
+controller.
 
 ## Timing
 
@@ -194,7 +196,7 @@ In ngspice, the routed controller (the kit's cell netlists) with jerram_core on 
 extracted array found a cell held at 1 in word 1 at ss and at ff: BIST_FAIL rose with
 BIST_ADDR = 1 on the compare of the first r0 of that word (`make test-mode`, not a CI row,
 run on 2026-12-26 on the controller netlist the flow writes now, about 33 CPU-minutes a
-corner; `notes/test-mode.md`).
+corner, and again at ff on jerram_macro, which places both; `notes/test-mode.md`).
 
 ## Power
 
@@ -207,13 +209,16 @@ specification asks.
 | control, input latches and test mux | 0.241 uA | 44.6 uW |
 | decoder and wordline drivers | 0.151 uA | 22.7 uW |
 | array and replica cells | 0.442 uA | 1.8 uW |
-| column periphery and replica periphery (in standby with the array cells' write-access leakage, about 0.22 uA, which flows through the precharge) | 0.384 uA | 37.2 uW |
+| column periphery and replica periphery (in standby with the array cells' leakage into the precharged bitlines, about 0.22 uA: 0.14 uA write access, 0.09 uA read buffers) | 0.384 uA | 37.2 uW |
 | self-test controller (routed, 21 flops, fill without decaps) | 1.452 uA | not included |
 | total | 2.669 uA | 106.3 uW |
 
 The controller is above the 1.2 uA share of the leakage budget it was given, and the array,
-counted with its write-access leakage as the budget counts it (about 0.67 uA), above its
-0.5 uA (`notes/standby-column-pin.md`); the macro stays under its 3 uA limit.
+counted with its cells' leakage into the precharged bitlines (about 0.67 uA, or 0.58 uA with
+the write-access leakage alone), above its 0.5 uA (`notes/standby-column-pin.md`); the macro
+stays under its 3 uA limit. Write bitlines left floating in standby would save about 0.11 uA
+for a precharge before the first write; holding them low would save nothing
+(`notes/standby-write-bitlines.md`, one column scaled by 16). The sequence keeps them precharged.
 
 ## Area
 
