@@ -48,17 +48,17 @@ xmp_rdb wr rd VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xmn_rdb wr rd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * read and write phases
-xmp_rclka rclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two-input NAND into the 3.0/1.5 RCLK driver, N stack 2x
+xmp_rclka rclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two-input NAND into the 4.0/2.0 RCLK driver, N stack 2x
 xmp_rclkb rclk_n rd VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_rclka rclk_n iclk rclk_m VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.266p pd=3.48u ps=1.78u
 xmn_rclkb rclk_m rd VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.266p as=0.476p pd=1.78u ps=3.48u
-xmp_rclk RCLK rclk_n VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 16 row NAND3 phase gates + the replica's copy + 68 um of wire
-xmn_rclk RCLK rclk_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xmp_rclk RCLK rclk_n VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16 row NAND3 phase gates + the replica's copy + 168 um of wire
+xmn_rclk RCLK rclk_n VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmp_wclka wclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two-input NAND into the 3.0/1.5 WCLK driver, N stack 2x
 xmp_wclkb wclk_n wr VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmn_wclka wclk_n iclk wclk_m VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.266p pd=3.48u ps=1.78u
 xmn_wclkb wclk_m wr VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.266p as=0.476p pd=1.78u ps=3.48u
-xmp_wclk WCLK wclk_n VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 16 row NAND3 phase gates + the write timer + 64 um of wire
+xmp_wclk WCLK wclk_n VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 16 row NAND3 phase gates + the write timer + 52 um of wire
 xmn_wclk WCLK wclk_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * ICLK delayed
@@ -81,7 +81,7 @@ xmn_actb act_b iclk_d VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd
 
 * PRE_B = act or WE
 * Precharge returns only once the write drivers have let go, to avoid a crowbar through them.
-xmp_preb  PRE_B act_b VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u ; 17 columns x 3 precharge gates and 68 um of wire, ~60 fF: precharge off before RWL rises
+xmp_preb  PRE_B act_b VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u ; 17 columns x 3 precharge gates and 117 um of wire, ~70 fF: precharge off before RWL rises
 xmp_prebw PRE_B we_l  VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; holds precharge off while WE is on (it only ever holds, never races)
 xmn_preba PRE_B act_b pre_m VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.816p as=0.456p pd=5.48u ps=2.78u ; stack of two: 2x the inverter's N
 xmn_prebw pre_m we_l  VSS   VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.456p as=0.816p pd=2.78u ps=5.48u ; as xmn_preba
@@ -95,7 +95,7 @@ xmn_wea we_a rd VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xmn_web we_a act_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmp_we1 we_ab we_a VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; buffer stage, fan-out ~3 into the last stage
 xmn_we1 we_ab we_a VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmp_we2 WE we_ab VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 16 write drivers x 2 stack gates and 64 um of wire, ~35 fF
+xmp_we2 WE we_ab VDD VDD sg13_lv_pmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 16 write drivers x 2 stack gates and 110 um of wire, ~44 fF
 xmn_we2 WE we_ab VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * write timer: 3x the flip time of a -3 sigma cell at ss and sf -40 C
@@ -128,8 +128,8 @@ xmp_saec sae_n done_db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p p
 xmn_saea sae_n DONE sae_m1 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.171p pd=2.48u ps=1.28u
 xmn_saeb sae_m1 rd sae_m2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p as=0.306p pd=1.28u ps=2.48u
 xmn_saec sae_m2 done_db VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p as=0.306p pd=1.28u ps=2.48u
-xmp_sae SAE sae_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; 16 output latches (2 gates each) and 64 um of wire
-xmn_sae SAE sae_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmp_sae SAE sae_n VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; 16 output latches (2 gates each) and 110 um of wire
+xmn_sae SAE sae_n VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xmp_dd1 done_d1 done_db VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; after SAE falls: END waits 3 more stages
 xmn_dd1 done_d1 done_db VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmp_dd2 done_d2n done_d1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min size
@@ -170,15 +170,15 @@ xmp_endb end_b end_q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=
 xmn_endb end_b end_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * wire loads
-cw_pre_b PRE_B VSS 14f    ; 68 um along the column periphery (17 columns x 4.0 um)
-cw_we    WE    VSS 13f    ; 64 um along the 16 write drivers
-cw_sae   SAE   VSS 13f    ; 64 um along the 16 output latches
-cw_rclk  RCLK  VSS 11f    ; 16 rows x 2.6 um along the decoder plus ~15 um to the replica driver
-cw_wclk  WCLK  VSS 8f     ; 16 rows x 2.6 um along the decoder
+cw_pre_b PRE_B VSS 23.5f  ; 117 um along the column periphery (17 columns x 6.9 um)
+cw_we    WE    VSS 22f    ; 110 um along the 16 write drivers (16 x 6.9 um)
+cw_sae   SAE   VSS 22f    ; 110 um along the 16 output latches (16 x 6.9 um)
+cw_rclk  RCLK  VSS 33.5f  ; 16 rows x 3.28 um along the decoder plus ~115 um to the replica driver
+cw_wclk  WCLK  VSS 10.5f  ; 16 rows x 3.28 um along the decoder
 cw_al3   AL3   VSS 4f     ; ~20 um to the predecoders
 cw_al2   AL2   VSS 4f     ; ~20 um
 cw_al1   AL1   VSS 4f     ; ~20 um
 cw_al0   AL0   VSS 4f     ; ~20 um
-cw_done  DONE  VSS 3f     ; ~15 um from the replica periphery
+cw_done  DONE  VSS 23f    ; ~115 um from the replica periphery
 .ends jerram_ctrl
 

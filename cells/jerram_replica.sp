@@ -15,8 +15,8 @@ xdet  RBL_REP VSS so_rep dout_nc VDD VSS jerram_sense                  ; exact c
 * DONE buffer
 xmp_d1 done_n so_rep VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; small: SO's load stays close to a data column's
 xmn_d1 done_n so_rep VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; P/N 2:1
-xmp_d2 DONE done_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u     ; SAE NAND3, five delay stages and ~70 um of wire, ~15 fF
-xmn_d2 DONE done_n VSS VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u     ; P/N 2:1
+xmp_d2 DONE done_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u       ; SAE NAND3, five delay stages and ~115 um of wire, ~35 fF
+xmn_d2 DONE done_n VSS VSS sg13_lv_nmos w=1.00u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; P/N 2:1
 
 * added replica load
 xcadd RBL_REP VSS cap_cmim w=6.4u l=6.4u                                   ; ~61 fF (1.5 fF/um2): with k = 2, the replica bitline discharges about 1.5x as long as a drawn data RBL

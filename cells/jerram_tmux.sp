@@ -19,11 +19,11 @@ xmn_m2  m_m nt   VSS VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.0855p as=0.153p pd=0.
 + DIN8 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0 TCEN TWEN TA3 TA2 TA1 TA0 TD15 TD14 TD13
 + TD12 TD11 TD10 TD9 TD8 TD7 TD6 TD5 TD4 TD3 TD2 TD1 TD0 MCEN MWEN MA3 MA2 MA1 MA0 MD15
 + MD14 MD13 MD12 MD11 MD10 MD9 MD8 MD7 MD6 MD5 MD4 MD3 MD2 MD1 MD0 VDD VSS
-* select buffers: each phase drives 22 mux gates (0.45 um of gate each) and ~90 um of wire, ~30 fF
-xmp_teb te_b TEST_EN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; 30 fF in ~100 ps; the pin sees 0.9 um of gate
-xmn_teb te_b TEST_EN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; P/N 2:1
-xmp_te  te   te_b    VDD VDD sg13_lv_pmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as xmp_teb
-xmn_te  te   te_b    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; P/N 2:1
+* select buffers: each phase drives 22 mux gates (0.45 um of gate each) and ~136 um of wire, ~37 fF
+xmp_teb te_b TEST_EN VDD VDD sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; 37 fF in ~100 ps; the pin sees 1.2 um of gate
+xmn_teb te_b TEST_EN VSS VSS sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; P/N 2:1
+xmp_te  te   te_b    VDD VDD sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; as xmp_teb
+xmn_te  te   te_b    VSS VSS sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; P/N 2:1
 xmux_mcen CEN TCEN te te_b MCEN VDD VSS jerram_tmux_bit
 xmux_mwen WEN TWEN te te_b MWEN VDD VSS jerram_tmux_bit
 xmux_ma3 A3 TA3 te te_b MA3 VDD VSS jerram_tmux_bit
@@ -46,7 +46,7 @@ xmux_md3 DIN3 TD3 te te_b MD3 VDD VSS jerram_tmux_bit
 xmux_md2 DIN2 TD2 te te_b MD2 VDD VSS jerram_tmux_bit
 xmux_md1 DIN1 TD1 te te_b MD1 VDD VSS jerram_tmux_bit
 xmux_md0 DIN0 TD0 te te_b MD0 VDD VSS jerram_tmux_bit
-* estimated wire loads: select lines ~90 um along the input edge at 0.20 fF/um
-cw_te   te   VSS 18f   ; 90 um x 0.20 fF/um
-cw_teb  te_b VSS 18f   ; 90 um x 0.20 fF/um
+* estimated wire loads: select lines along the input edge at 0.20 fF/um, 16 data bits x 6.9 um and the six control and address bits
+cw_te   te   VSS 27f   ; 136 um
+cw_teb  te_b VSS 27f   ; 136 um
 .ends jerram_tmux
