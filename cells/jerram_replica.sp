@@ -8,6 +8,7 @@ xrwl RCLK VDD VDD RWL_REP VDD VSS jerram_wldrv
 
 * precharge and keeper
 xpre  PRE_B RBL_REP VDD VDD so_rep VDD VSS jerram_pre                     ; same block as a data column; its write-bitline devices idle (both ends at VDD)
+xmp_pre_rep RBL_REP PRE_B VDD VDD sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; with xpre's 0.3 um, 4x a data column's precharge for about 4x its bitline load (the MIM)
 
 * detector: the data sense itself
 xdet  RBL_REP VSS so_rep dout_nc VDD VSS jerram_sense                  ; exact copy of the data sense inverter: same trip, same VDD tracking
