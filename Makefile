@@ -51,6 +51,7 @@ benches:
 
 nodesets: layout
 	$(PYTHON) -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc
+	$(PYTHON) -m jerram.nodeset read_margin --out tests/cases/read_slice_nodeset.inc
 
 BUILD ?= build/signoff/jerram
 

@@ -25,3 +25,12 @@ against 15.1 s, with the same margin_pct (77.329). A `.nodeset` is only a starti
 so a stale one costs time, never a wrong figure. Not in the decks yet: one guess a corner
 for the slices (and the same for standby, the core read and test_mode) would take about a
 third off each run.
+
+In read_margin's slice (benches/read_slice.inc, shared with read_back_to_back) since: the
+typical corner's operating point from `python3 -m jerram.nodeset read_margin --out
+tests/cases/read_slice_nodeset.inc` (697 nodes). Sample 1 of read_margin at ss -40 C
+(`signoff sim signoff/jerram.toml read_margin --corner ss --at tdist=-2.1e-9 --samples 2
+-j 1`, its deck rerun alone twice with `/usr/bin/time`, 2026-12-26) ran in 12.2 and 12.8 s
+with dynamic gmin stepping before, and in 7.5 and 7.2 s without it after, with the same
+margin_pct (85.80). read_back_to_back at ss without mismatch printed the same figures with
+and without the guesses.
