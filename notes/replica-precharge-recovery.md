@@ -8,7 +8,9 @@ Cause: the replica's precharge was a data column's 0.3 um PMOS, but RBL_REP carr
 61 fF MIM load on top of a column's wire and cells, about four times a data RBL. A read
 that starts with RBL_REP part-discharged fires DONE and SAE early.
 Fix: a 0.9 um PMOS beside the column's precharge in jerram_replica (1.2 um in all). In
-standby PRE_B is low and both devices are on, so they add no off-state leakage.
+standby PRE_B is low and both devices are on, so they add no off-state leakage: the column
+pin read 0.387 uA at ff 85 C with this and the wider DONE buffer, against 0.384 uA before
+both (standby, extracted array).
 After: RBL_REP back in 1.26 ns, with the data RBL's 1.28 ns; in read_access, 6 ns after
 CLK rise, RBL_REP is at 1.057 V and the data RBL at 1.059 V.
 

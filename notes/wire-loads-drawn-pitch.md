@@ -43,3 +43,12 @@ whose blocks were the same.
 
 The read margin grew because DONE now crosses 115 um of wire to the control, which delays
 the sense and the access alike.
+
+With both this change and the replica's wider precharge (`notes/replica-precharge-recovery.md`),
+2026-12-26, extracted array: macro_rw at ss (`signoff sim signoff/jerram.toml macro_rw
+--corner ss`, 120 and 200 mV) read 0 bit errors of 576 strobed bits with no extra DOUT
+transition; model_agreement at ss gave 2.9% (model 2.963 ns, core 3.052 ns); standby at ff
+(`signoff sim signoff/jerram.toml standby --corner ff`, with the routed controller from
+`make bist-flow`) drew 2.677 uA against 2.669 uA in the CI run of commit 5675023: the
+control 0.246 uA (0.241), the columns and replica 0.387 uA (0.384), the wider drivers'
+off-state P devices.
