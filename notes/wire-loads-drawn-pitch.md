@@ -52,3 +52,8 @@ transition; model_agreement at ss gave 2.9% (model 2.963 ns, core 3.052 ns); sta
 `make bist-flow`) drew 2.677 uA against 2.669 uA in the CI run of commit 5675023: the
 control 0.246 uA (0.241), the columns and replica 0.387 uA (0.384), the wider drivers'
 off-state P devices.
+The read_margin rows with 30 mismatch samples (`signoff sim signoff/jerram.toml read_margin
+--corner ss,sf,fs -j 2`, slice), mean - 3 sigma at the rows' own corners: margin 59.1% at ss
+and 49.6% at sf -40 C, 52.2% at ss and 46.0% at fs 85 C (34.3% at sf -40 C and 30.6% at fs
+85 C in the CI run of commit 5675023); SAE after data 0.96 and 0.67 ns cold, 0.59 and
+0.45 ns hot; no read error in any sample.
