@@ -6,6 +6,9 @@
 #   make cells   regenerate cells/jerram_array.sp from jerram/array_netlist.py
 #   make benches regenerate the bench stimulus in tests/cases/ from jerram/benchgen.py
 #                and jerram/array_stimulus.py
+#   make nodesets  regenerate the .nodeset guesses in tests/cases/ from one typical-corner run
+#                of each bench that includes one (jerram/nodeset.py); CI does not run it, as it
+#                needs the ngspice runs
 #   make plots   doc/jerram_array.png from the drawn array; doc/figures.md and the datasheet's
 #                plots from the last whole signoff run (BUILD=build/signoff/jerram)
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
@@ -20,7 +23,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: demo check test signoff layout bist-flow test-mode cells benches plots sweep-phase clean
+.PHONY: demo check test signoff layout bist-flow test-mode cells benches nodesets plots sweep-phase clean
 
 GDS := build/layout/jerram_array.gds
 
@@ -45,6 +48,9 @@ cells:
 benches:
 	$(PYTHON) -m jerram.benchgen
 	$(PYTHON) -m jerram.array_stimulus
+
+nodesets: layout
+	$(PYTHON) -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc
 
 BUILD ?= build/signoff/jerram
 

@@ -7,6 +7,11 @@
 * draw (gmin stepping failed on a few at ss and sf -40 C); it draws 0.1 nA a node at 1 V.
 .option rshunt=1e10
 
+* operating point guess
+* The typical corner's operating point as .nodeset lines lets the direct Newton step
+* converge without gmin stepping; the cells' .ic lines still win on their nodes.
+.include $ROOT/tests/cases/row_slice_nodeset.inc
+
 * cells holding a value
 * One cell each, its state set by .ic, so every instance keeps its own mismatch draw.
 .subckt stored0 WWL RWL WBL WBLB RBL VDD VSS
