@@ -51,6 +51,7 @@ benches:
 
 nodesets: layout
 	$(PYTHON) -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc
+	$(PYTHON) -m jerram.nodeset model_agreement --deck model_core_read
 
 BUILD ?= build/signoff/jerram
 

@@ -55,6 +55,11 @@ cdout0  dout0  0 20f
 * holds the complement too, so every DOUT bit changes and no leaking cell helps a read.
 .include model_core_state.inc
 
+* operating point guess
+* The typical corner's operating point as .nodeset lines lets the direct Newton step
+* converge without gmin stepping; the .ic lines above still win on their nodes.
+.include SIGNOFF_ROOT/tests/cases/model_core_read_nodeset.inc
+
 .save v(clk) v(xcore.rwl15) v(xcore.rbl_rep) v(xcore.done) v(xcore.sae)
 .save v(dout15) v(dout14) v(dout13) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8)
 .save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
