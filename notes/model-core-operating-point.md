@@ -19,3 +19,21 @@ the run from 158 to 133 s with the same t_access (1.80947 ns); not yet in the de
 operating-point iteration of the PSP devices costs so much more than a transient one is
 not found yet; the slice benches and standby spend most of their time the same way
 (notes/slice-operating-point.md).
+
+Later, a guess beside the .ic lines: `python3 -m jerram.nodeset model_agreement --deck
+model_core_read` (`make nodesets`) writes the core read's operating point at tt without
+mismatch (1,998 nodes of the extracted core, fractions of vdd) to
+tests/cases/model_core_read_nodeset.inc, which the deck includes after its .ic state. The
+.ic lines still hold the cells and latches, so the guesses cannot be lost as before. The
+deck model_agreement wrote, run alone in ngspice with and without the file (2026-12-26,
+extracted array, `rusage all`):
+
+| corner | without the guess | with it | t_access, both |
+|---|---|---|---|
+| tt | 121.0 s (1,049 iterations, gmin stepping) | 35.1 s (595 iterations) | 1.80947 ns |
+| ff | 136.0 s (1,107 iterations, gmin stepping) | 30.7 s (674 iterations) | 1.3303 ns |
+
+Both runs found all 16 DOUT edges, and t_clk_rwl, t_rep, t_det, t_done_sae and t_sae_dout
+are the same to the digits printed. The whole model_agreement bench (`signoff sim
+--samples 0`, wall) took 203.5 s at tt before and 124.5 s after (3.176% both), and 135.2 s
+at ff after (3.48%, as in the last CI run).

@@ -25,3 +25,19 @@ against 15.1 s, with the same margin_pct (77.329). A `.nodeset` is only a starti
 so a stale one costs time, never a wrong figure. Not in the decks yet: one guess a corner
 for the slices (and the same for standby, the core read and test_mode) would take about a
 third off each run.
+
+Later, in the decks: `python3 -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc`
+(`make nodesets`) runs the row slice once at tt without mismatch, takes ngspice's initial
+transient solution (639 nodes) and writes it as `.nodeset` lines in fractions of vdd, so
+one file serves every corner and sample; benches/row_slice.inc includes it, for
+write_pulse and write_end. The decks `signoff sim` wrote, run alone in ngspice with and
+without the file (2026-12-26, schematic slice):
+
+| run | without the guess | with it |
+|---|---|---|
+| write_pulse, ss -40 C, sample 1 | 12.07 s, pulse_ratio 9.94108 | 7.29 s, pulse_ratio 9.94208 |
+| write_pulse, ss -40 C, no mismatch (`signoff sim --samples 0`, wall) | 11.2 s, pulse_ratio 10.345 | 8.5 s, pulse_ratio 10.346 |
+| write_end, ff 85 C, sample 1 (two runs side by side) | 11.40 s, t_wwl_off_to_pre_ns 0.370862, cell_flips 0 | 9.20 s, 0.370862, 0 |
+
+With the guess no run went to gmin stepping. The pulse ratio moved by 0.01%, within the
+solver's tolerance; write_end saves less because its transient is 7 ns to write_pulse's 5.
