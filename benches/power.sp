@@ -39,8 +39,9 @@ cdout0  dout0  0 20f
 
 * pins
 * PWL sources with 100 ps edges: CLK through 200 ohm, every other pin through 1 kohm.
-* Four warm-up cycles, then 20 cycles of write a, read a (address-unique words, each
-* read word different from the one before).
+* Four warm-up cycles, then 8 cycles of write a, read a (address-unique words, each
+* read word different from the one before). The mean over 8 cycles is within 1% of the mean
+* over 20 (notes/power-cycles.md).
 .param r_clk = 200
 .param r_in = 1k
 .include $ROOT/tests/cases/power_stimulus.inc
@@ -49,21 +50,21 @@ cdout0  dout0  0 20f
 .control
 set num_threads=1
 * step limit 100 ps; the truncation-error control takes finer steps on every edge
-tran 10p 490.0n 0 100p
+tran 10p 250.0n 0 100p
 
 * end of run
 let npts = length(time)
 let t_stop = time[npts - 1]
 let reached_end = t_stop ge stimulus_end - 1p
 
-* mean currents over the 20 measured cycles
+* mean currents over the 8 measured cycles
 * The source's current is negative when it delivers. The pins' source power is not
 * counted, and the self-test controller is not part of this figure.
-meas tran isup avg i(vsup) from=89.0n to=489.0n
-meas tran ictrl avg i(vpin_ctrl) from=89.0n to=489.0n
-meas tran irow avg i(vpin_row) from=89.0n to=489.0n
-meas tran iarray avg i(vpin_array) from=89.0n to=489.0n
-meas tran icol avg i(vpin_col) from=89.0n to=489.0n
+meas tran isup avg i(vsup) from=89.0n to=249.0n
+meas tran ictrl avg i(vpin_ctrl) from=89.0n to=249.0n
+meas tran irow avg i(vpin_row) from=89.0n to=249.0n
+meas tran iarray avg i(vpin_array) from=89.0n to=249.0n
+meas tran icol avg i(vpin_col) from=89.0n to=249.0n
 let avg_uw = -isup * vdd_c * 1e6
 let cycle_pj = avg_uw * 20.0 * 1e-3
 let ctrl_uw = ictrl * vdd_c * 1e6

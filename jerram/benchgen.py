@@ -34,6 +34,7 @@ STROBES_NS = (6.0, 19.5)   # DOUT strobes after each read's CLK rise
 RAMP_NS = 1000.0       # startup supply ramp
 SETTLE_NS = 100.0      # startup settle before the first cycle
 STANDBY_NS = 300.0     # standby: CLK stopped low after the idle cycles
+POWER_PAIRS = 4        # power: measured write-read pairs after the warm-up cycles
 
 TEST_PINS = ["test_en", "tcen", "twen", "ta3", "ta2", "ta1", "ta0"] + [f"td{b}" for b in range(BITS)]
 
@@ -65,13 +66,14 @@ def pin_values(cyc):
     return v
 
 
-def pin_pwl(cycles, pin, t_end_ns, t0=T0_NS, rest=None):
+def pin_pwl(cycles, pin, t_end_ns, t0=T0_NS, rest=None, following=None):
     """PWL points (ns, level 0/1) for one input pin: the valid value from SETUP before
     to HOLD after each rise; right after the hold, the complement of that value; from
     the middle of the low phase, the complement of the next cycle's value. So each
     latch closing sees the opposite level just before its setup time and just after
     its hold time. With rest (a Cycle), the pin takes that cycle's valid value from the
-    middle of the last low phase to the end, with CLK stopped low."""
+    middle of the last low phase to the end, with CLK stopped low; with following (a
+    Cycle), the complement of that cycle's value, as if the pattern went on."""
     vals = [pin_values(c)[pin] for c in cycles]
     level = 1 - vals[0]                      # before the first cycle: its complement
     pts = [(0.0, level)]
@@ -89,6 +91,8 @@ def pin_pwl(cycles, pin, t_end_ns, t0=T0_NS, rest=None):
         move(t + HOLD_NS, 1 - val)
         if k + 1 < len(vals):
             move(t + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2, 1 - vals[k + 1])
+        elif following is not None:
+            move(t + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2, 1 - pin_values(following)[pin])
         elif rest is not None:
             move(t + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2, pin_values(rest)[pin])
     pts.append((t_end_ns, level))
@@ -181,7 +185,8 @@ def ramped(pts, ramp_ns):
     return pts
 
 
-def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None, controller=False):
+def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None, controller=False,
+                following=None):
     """CLK and every input pin: a PWL source and its series resistor, {r_clk} or {r_in}
     from the deck; the test port held low through {r_in}, or with the self-test
     controller in the deck (controller), only TEST_EN, since the controller drives the rest."""
@@ -190,7 +195,7 @@ def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None, controller=F
     s.append("rclk clk_s clk {r_clk}")
     for p in ["CEN", "WEN"] + [f"A{b}" for b in range(4)] + [f"DIN{b}" for b in range(BITS)]:
         n = p.lower()
-        pts = ramped(pin_pwl(cycles, p, t_end_ns, t0, rest), ramp_ns)
+        pts = ramped(pin_pwl(cycles, p, t_end_ns, t0, rest, following), ramp_ns)
         s.append(f"v{n} {n}_s 0 pwl({fmt_pwl(pts)})")
         s.append(f"r{n} {n}_s {n} {{r_in}}")
     if controller:
@@ -215,9 +220,9 @@ def read_params(cycles, t0=T0_NS):
 
 
 def stimulus_file(name, summary, cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None,
-                  controller=False):
+                  controller=False, following=None):
     s = [f"* {name} stimulus: {GENERATED}", f"* {summary}", ""]
-    s += pin_sources(cycles, t_end_ns, t0, ramp_ns, rest, controller)
+    s += pin_sources(cycles, t_end_ns, t0, ramp_ns, rest, controller, following)
     s += ["", "* pattern timing and expected reads",
           f".csparam stimulus_end = {t_end_ns:.1f}n",
           f".csparam first_rise = {t0:.1f}n"]
@@ -249,18 +254,22 @@ def read_access_stimulus():
 
 
 def power_cycles():
-    """Four warm-up cycles, then 20 alternating writes and reads (write a, read a)."""
+    """Four warm-up cycles, then POWER_PAIRS alternating writes and reads (write a, read a)."""
     cyc = [Cycle("w", 12, word(12)), Cycle("r", 12, ~word(12) & 0xFFFF),
            Cycle("w", 13, word(13)), Cycle("r", 13, ~word(13) & 0xFFFF)]
-    for a in range(10):
+    for a in range(POWER_PAIRS):
         cyc += [Cycle("w", a, word(a)), Cycle("r", a, ~word(a) & 0xFFFF)]
     return cyc
 
 
 def power_stimulus():
+    """After the last read the pins move on towards the next write, as in every other
+    cycle, so the last measured cycle pays for the same input edges as the others."""
     cyc = power_cycles()
-    return stimulus_file("power", "four warm-up cycles, then write a, read a for a = 0 to 9",
-                         cyc, rise_ns(len(cyc)))
+    following = Cycle("w", POWER_PAIRS, word(POWER_PAIRS))
+    return stimulus_file("power", f"four warm-up cycles, then write a, read a for a = 0 to {POWER_PAIRS - 1}; "
+                         f"the pins then move on towards write {POWER_PAIRS}", cyc, rise_ns(len(cyc)),
+                         following=following)
 
 
 def standby_cycles():

@@ -242,7 +242,7 @@ def test_deck_includes_its_stimulus_and_runs_to_its_end(name):
 def test_decks_measure_over_the_patterns_windows():
     power = (ROOT / "benches" / "power.sp").read_text()
     t_from = bg.rise_ns(4) - 1.0
-    assert f"from={t_from:.1f}n to={t_from + 20 * bg.PERIOD_NS:.1f}n" in power
+    assert f"from={t_from:.1f}n to={t_from + 2 * bg.POWER_PAIRS * bg.PERIOD_NS:.1f}n" in power
     standby = (ROOT / "benches" / "standby.sp").read_text()
     _, params = stimulus("standby")
     t_end = params["stimulus_end"]
@@ -263,3 +263,16 @@ def test_demo_reads_the_lines_the_deck_prints():
     m = demo.READ_LINE.search(sample)
     assert m and m.group(2) == "0" and m.group(3) == str(bg.word(0)) and m.group(4) == "40503"
     assert not demo.READ_LINE.search("read at 330 ns: address 0, expected 40503, read ")
+
+
+def test_power_pins_move_on_after_the_last_read_as_in_a_longer_pattern():
+    cycles = bg.power_cycles()
+    longer = cycles + [bg.Cycle("w", bg.POWER_PAIRS, bg.word(bg.POWER_PAIRS)),
+                       bg.Cycle("r", bg.POWER_PAIRS, ~bg.word(bg.POWER_PAIRS) & 0xFFFF)]
+    sources, params = stimulus("power")
+    t_end = params["stimulus_end"]
+    for pin in PINS:
+        pts = bg.pin_pwl(longer, pin, bg.rise_ns(len(longer)))
+        for k in range(int(t_end * 10) - 10):
+            t = k * 0.1
+            assert bg.level_at(sources[pin.lower()], t) == pytest.approx(bg.level_at(pts, t)), (pin, t)
