@@ -1,7 +1,9 @@
 * write_margin: write-wordline margin of one jerram_cell, VDD - V(WWL) at the flip, both directions
 * WBL/WBLB at write levels (one at VSS, the other at VDD), RWL = 0, RBL at VDD; the cell starts
-* in the state opposite to the data (.ic), then WWL ramps quasi-statically from 0 to VDD in
-* 1 us (about 1 mV/ns). The flip is where V(Q) and V(QB) cross. Run 1 writes Q = 0 over
+* in the state opposite to the data (.ic), then WWL rises to 0.35 VDD in 35 ns, sweeps
+* quasi-statically to 0.9 VDD at VDD per us (about 1 mV/ns) and reaches VDD 10 ns later.
+* Every flip seen lies between 0.5 and 0.76 VDD (ff 85 C, sf -40 C), inside the slow sweep.
+* The flip is where V(Q) and V(QB) cross. Run 1 writes Q = 0 over
 * a stored 1 (wr1 = 0), run 2 writes Q = 1 over a stored 0 (wr1 = 1, alterparam and reset).
 * TMAX is 0.1 ns: with 1 ns the solver stepped ~250 ps into the flip's regeneration and
 * stopped on 'timestep too small' in about one run in 300.
@@ -22,8 +24,8 @@ vrbl  rbl_s  0 dc {vdd}
 rrbl  rbl_s  rbl  10                 ; read bitline precharged to VDD
 vrwl  rwl_s  0 dc 0
 rrwl  rwl_s  rwl  100                ; read wordline off
-* WWL held at 0 for 20 ns, then 0 to VDD in 1 us, then held
-vwwl  wwl_s  0 pwl(0 0 20n 0 1020n {vdd} 1100n {vdd})
+* WWL: 20 ns at 0, fast to 0.35 VDD, the slow sweep to 0.9 VDD, fast to VDD, held
+vwwl  wwl_s  0 pwl(0 0 20n 0 55n {0.35*vdd} 605n {0.9*vdd} 615n {vdd} 635n {vdd})
 rwwl  wwl_s  wwl  100                ; wordline driver's on-resistance
 
 xcell wwl rwl wbl wblb rbl vdd 0 jerram_cell
@@ -39,14 +41,14 @@ set num_threads=1
 set wm0 = -9999
 set wm1 = -9999
 * --- run 1: write 0 over a stored 1 (Q falls) ---
-tran 1n 1100n 0 0.1n
+tran 1n 635n 0 0.1n
 let dq = v(xcell.q) - v(xcell.qb)
 * the flip: Q falls through QB, only after WWL has started to rise
 meas tran t_flip0 when dq=0 fall=1 from=20n
 * the wordline voltage at the flip
 meas tran v_wwl0 find v(wwl) at=t_flip0
 * Q at the end of the ramp: the write held
-meas tran q_end0 find v(xcell.q) at=1100n
+meas tran q_end0 find v(xcell.q) at=635n
 if q_end0 < 0.1 * vdd_c
   let m0 = (vdd_c - v_wwl0) * 1000
   set wm0 = $&m0
@@ -54,14 +56,14 @@ end
 * --- run 2: write 1 over a stored 0 (Q rises) ---
 alterparam wr1 = 1
 reset
-tran 1n 1100n 0 0.1n
+tran 1n 635n 0 0.1n
 let dq = v(xcell.q) - v(xcell.qb)
 * the flip: Q rises through QB, only after WWL has started to rise
 meas tran t_flip1 when dq=0 rise=1 from=20n
 * the wordline voltage at the flip
 meas tran v_wwl1 find v(wwl) at=t_flip1
 * Q at the end of the ramp: the write held
-meas tran q_end1 find v(xcell.q) at=1100n
+meas tran q_end1 find v(xcell.q) at=635n
 if q_end1 > 0.9 * vdd_c
   let m1 = (vdd_c - v_wwl1) * 1000
   set wm1 = $&m1
