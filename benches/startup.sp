@@ -35,7 +35,7 @@ cdout0  dout0  0 20f
 * pins and expected word
 * PWL sources with 100 ps edges: CLK through 200 ohm, every other pin through 1 kohm.
 * CLK stays low and every input holds the complement of its write-cycle value (CEN
-* high), high levels following VDD up the ramp. After a 100 ns settle, a write of
+* high), high levels following VDD up the ramp. After a 20 ns settle, a write of
 * word(5) to address 5 and a read of it.
 .param r_clk = 200
 .param r_in = 1k
@@ -55,9 +55,9 @@ cdout0  dout0  0 20f
 .save v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
 set num_threads=1
-* step limit 250 ps throughout: with 1 ns on the ramp the solver stopped at ss -40 C
-* ("timestep too small" at 694 ns, notes/sim-step-limit.md)
-tran 100p 1150.0n 0 250p
+* step limit 250 ps throughout: with 1 ns or 500 ps the solver stopped at ss -40 C
+* ("timestep too small" at 694 to 736 ns, notes/sim-step-limit.md)
+tran 100p 1070.0n 0 250p
 
 * end of run
 let npts = length(time)

@@ -32,7 +32,7 @@ SETUP_NS = 0.5         # inputs valid from this long before a CLK rise ...
 HOLD_NS = 0.3          # ... to this long after it
 STROBES_NS = (6.0, 19.5)   # DOUT strobes after each read's CLK rise
 RAMP_NS = 1000.0       # startup supply ramp
-SETTLE_NS = 100.0      # startup settle before the first cycle
+SETTLE_NS = 20.0       # startup settle before the first cycle
 STANDBY_NS = 300.0     # standby: CLK stopped low after the idle cycles
 POWER_PAIRS = 4        # power: measured write-read pairs after the warm-up cycles
 

@@ -163,7 +163,7 @@ def test_startup_stimulus_follows_the_ramp_then_runs_its_two_cycles():
             assert pts[1][1] == 1
         cyc = bg.startup_cycles()
         assert bg.check_window(cyc, pin, pts, t0), pin
-    assert bg.level_at(sources["cen"], bg.RAMP_NS + 50.0) == 1
+    assert bg.level_at(sources["cen"], bg.RAMP_NS + bg.SETTLE_NS / 2) == 1
     assert params["first_rise"] == pytest.approx(t0)
     assert params["read_word_0"] == bg.word(5)
 

@@ -57,3 +57,18 @@ Tried too, on the same 100 ns with the 50 ps limit (three runs side by side): re
 (7,643 iterations), reltol 3e-3 (7,559), and abstol 1e-10 with vntol 1e-5 (7,609), against
 7,833 with the defaults: at most 3.5% fewer, since most time points sit at the step limit
 and each needs about three Newton iterations whatever the tolerances. Not kept.
+
+Later, startup again: with trap and a 20 ns settle, a 1 ns and a 500 ps limit both stopped
+at ss -40 C ("timestep too small" at 735 and 736 ns, node vdd, the ramp at 0.79 V), so the
+250 ps limit stays, and ngspice offers no way to give the ramp alone a larger one. The
+settle after the ramp is now 20 ns in place of 100 (1,070 ns in all): the wordline check
+still covers the whole ramp and the settle up to 10 ns before the first CLK rise, and the
+bitlines must have precharged 80 ns sooner. The decks run alone in ngspice on the extracted
+array (2026-12-26, `rusage all`, two runs side by side):
+
+| corner | 100 ns settle | 20 ns settle |
+|---|---|---|
+| ss -40 C | 409 s, 12,129 iterations, 4,741 time points, faults 0 | 355 s, 11,599, 4,426, faults 0 |
+| ff 85 C | 366 s, 11,418, 4,759, faults 0 | 320 s, 10,712, 4,438, faults 0 |
+
+tt, sf and fs were not run with the 20 ns settle.
