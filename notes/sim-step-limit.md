@@ -60,7 +60,7 @@ and each needs about three Newton iterations whatever the tolerances. Not kept.
 
 Later, startup again: with trap and a 20 ns settle, a 1 ns and a 500 ps limit both stopped
 at ss -40 C ("timestep too small" at 735 and 736 ns, node vdd, the ramp at 0.79 V), so the
-250 ps limit stays, and ngspice offers no way to give the ramp alone a larger one. The
+250 ps limit stays; we found no way in ngspice to give the ramp alone a larger one. The
 settle after the ramp is now 20 ns in place of 100 (1,070 ns in all): the wordline check
 still covers the whole ramp and the settle up to 10 ns before the first CLK rise, and the
 bitlines must have precharged 80 ns sooner. The decks run alone in ngspice on the extracted
