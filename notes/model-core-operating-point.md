@@ -35,5 +35,11 @@ extracted array, `rusage all`):
 
 Both runs found all 16 DOUT edges, and t_clk_rwl, t_rep, t_det, t_done_sae and t_sae_dout
 are the same to the digits printed. The whole model_agreement bench (`signoff sim
---samples 0`, wall) took 203.5 s at tt before and 124.5 s after (3.176% both), and 135.2 s
-at ff after (3.48%, as in the last CI run).
+--samples 0`, wall) took 203.5 s at tt before and 124.5 s after (3.176% both). With the
+guess it read the last CI run's access_error_pct at every corner, and no core read went to
+gmin stepping:
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| access_error_pct | 3.176 | 3.264 | 3.48 | 3.256 | 3.334 |
+| wall, whole bench | 124.5 s | 127.7 s | 135.2 s | 110.5 s | 120.4 s |
