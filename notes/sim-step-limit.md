@@ -71,4 +71,4 @@ array (2026-12-26, `rusage all`, two runs side by side):
 | ss -40 C | 409 s, 12,129 iterations, 4,741 time points, faults 0 | 355 s, 11,599, 4,426, faults 0 |
 | ff 85 C | 366 s, 11,418, 4,759, faults 0 | 320 s, 10,712, 4,438, faults 0 |
 
-tt, sf and fs were not run with the 20 ns settle.
+With the 20 ns settle tt, sf and fs ran through with faults 0 as well (336, 344 and 345 s).
