@@ -41,3 +41,8 @@ without the file (2026-12-26, schematic slice):
 
 With the guess no run went to gmin stepping. The pulse ratio moved by 0.01%, within the
 solver's tolerance; write_end saves less because its transient is 7 ns to write_pulse's 5.
+With the guess the whole mismatch rows read as in the last CI run: write_pulse at sf -40 C
+8.0276 (30 samples, 3 sigma; CI 8.027) and write_end at fs 85 C every sample's
+t_wwl_off_to_pre_ns to the four digits of the CI table (least 0.715 ns), cell_flips 0,
+with none of the 60 samples in gmin stepping (`signoff sim ... --samples 30 -j 2`, 2 min
+24 s and 2 min 19 s of wall).
