@@ -74,6 +74,7 @@ benches:
 nodesets: layout
 	$(PYTHON) -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc
 	$(PYTHON) -m jerram.nodeset read_margin --out tests/cases/read_slice_nodeset.inc
+	$(PYTHON) -m jerram.nodeset model_agreement --deck model_core_read
 
 BUILD ?= build/signoff/jerram
 
