@@ -72,3 +72,7 @@ array (2026-12-26, `rusage all`, two runs side by side):
 | ff 85 C | 366 s, 11,418, 4,759, faults 0 | 320 s, 10,712, 4,438, faults 0 |
 
 With the 20 ns settle tt, sf and fs ran through with faults 0 as well (336, 344 and 345 s).
+A 350 ps limit with the 20 ns settle ran through at ss (301 s, 9,199 iterations, 3,216 time
+points, faults 0) and ff (279 s, faults 0), but stopped at sf -40 C and fs 85 C during the
+read ("timestep too small" at 1,052 and 1,057 ns, node vdd), so not only the ramp is at
+risk: the limit stays at 250 ps.
