@@ -134,6 +134,53 @@ costs a landing; *low* costs margin or time only.
      - Setup and hold checked in the model's procedural code, driving X.
      - ``bist_bench`` hold case: the test port 0.1 ns inside the hold gives X and
        BIST_FAIL; 0.1 ns outside it gives no X (run once, not in CI).
+   * - R16
+     - The periphery's wire estimates followed the planned 4.0 x 2.6 um cell, not the drawn
+       6.9 x 3.28 um one: column lines 1.7x and decoder lines 1.26x too short.
+     - medium
+     - Every estimate at 0.2 fF/um on the drawn pitch, RCLK and DONE to the replica included
+       (about 115 um); RCLK, SAE, the DONE buffer and the test-mode select buffers sized for
+       their new loads (notes/wire-loads-drawn-pitch.md).
+     - ``read_access`` at ss, extracted (``signoff sim``): 2.90 to 3.05 ns at -40 C, 2.92 to
+       3.07 ns at 85 C; ``read_margin`` nominal at ss, sf -40 C and fs 85 C and
+       ``write_end`` nominal at ff and fs 85 C rerun, all met; every row in CI.
+   * - R17
+     - CI had no room for the next step: 95 min and 707 CPU-minutes of the 120 minute cut.
+     - medium
+     - Slices and the model's core read start from a stored operating point
+       (``make nodesets``); power measures 8 cycles; startup settles 20 ns; write_margin
+       sweeps slowly only where cells flip; both circuit faults aim at a two-run nominal
+       row; the configurations run side by side and all ten macro_rw runs start at once
+       (notes/ci-schedule.md).
+     - The clean-clone ``.ci/run`` wall time and CPU-minutes in the README.
+   * - R18, R22
+     - The replica bitline, with its 61 fF MIM load, precharged through a data column's
+       0.3 um device: 3.46 ns to 90% against 1.28 ns for a data bitline (ss -40 C), and no
+       bench read twice at the shortest phases.
+     - medium
+     - A 0.9 um precharge PMOS beside the column's in jerram_replica: 1.26 ns
+       (notes/replica-precharge-recovery.md). New bench ``read_back_to_back``: two reads at
+       8 ns high and 8 ns low on the read_margin slice.
+     - Rows ``read_back_to_back`` (second read's margin at least 20%) and
+       ``read_back_to_back_data`` at ss -40 C: 78.3% and 78.6% for the two reads, RBL_REP
+       at 1.14 V at the second rise, 0 read errors (``signoff sim``, slice); the datasheet's
+       shortest cycle.
+   * - R19
+     - The standby margin is the thinnest of the binding rows: 2.67 of 3 uA, the routed
+       controller 1.45 uA of it.
+     - medium
+     - Not yet: the controller's supply switch (with its reset synchroniser and output
+       clamps on the always-on supply) is not built; the array's write-access leakage was
+       measured and floating write bitlines would save 0.11 uA
+       (notes/standby-write-bitlines.md). Pending ``standby_bist_share`` and
+       ``standby_array_share``.
+     - ``standby`` with each block's share on jerram_macro (2.677 uA at ff, extracted,
+       ``signoff sim``; CI figure in the README).
+   * - R24
+     - A switched controller rail would start its flops anywhere when TEST_EN rises.
+     - high
+     - Applies only if the switch of R19 is built; it is not.
+     - None yet.
    * - case 1
      - ``read_margin`` measured to SAE's fall, so a replica firing before the -3 sigma data
        bitline could pass while the open latch takes a wrong value.

@@ -22,7 +22,7 @@ not found yet; the slice benches and standby spend most of their time the same w
 
 Later, a guess beside the .ic lines: `python3 -m jerram.nodeset model_agreement --deck
 model_core_read` (`make nodesets`) writes the core read's operating point at tt without
-mismatch (1,998 nodes of the extracted core, fractions of vdd) to
+mismatch (1,998 nodes of the extracted core; fractions of vdd in the runs below, volts since) to
 tests/cases/model_core_read_nodeset.inc, which the deck includes after its .ic state. The
 .ic lines still hold the cells and latches, so the guesses cannot be lost as before. The
 deck model_agreement wrote, run alone in ngspice with and without the file (2026-12-26,

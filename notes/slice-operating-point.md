@@ -28,8 +28,8 @@ third off each run.
 
 Later, in the decks: `python3 -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc`
 (`make nodesets`) runs the row slice once at tt without mismatch, takes ngspice's initial
-transient solution (639 nodes) and writes it as `.nodeset` lines in fractions of vdd, so
-one file serves every corner and sample; benches/row_slice.inc includes it, for
+transient solution (639 nodes) and writes it as `.nodeset` lines (first in fractions of vdd, now in volts:
+notes/nodeset-missing-node.md), so one file serves every corner and sample; benches/row_slice.inc includes it, for
 write_pulse and write_end. The decks `signoff sim` wrote, run alone in ngspice with and
 without the file (2026-12-26, schematic slice):
 
