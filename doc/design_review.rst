@@ -34,7 +34,7 @@ costs a landing; *low* costs margin or time only.
      - high
      - Model equation from the replica path; the data path only as an X check.
      - ``model_agreement`` at all five corners (row model_access_agreement, CI): the model
-       reads 3.2 to 3.5% short of the core's one-cycle read on the extracted array, with each
+       reads 2.9 to 3.9% short of the core's one-cycle read on the extracted array, with each
        term printed beside the waveform's.
    * - R3
      - End of write at ff or fs, 85 C: precharge returns before the far end of WWL falls, and
@@ -88,8 +88,8 @@ costs a landing; *low* costs margin or time only.
      - medium
      - Step limit set by the circuit, ``.save`` of measured nodes, one thread a run.
      - The whole ``.ci/run`` wall time and macro_rw's s/ns in the README: clean-clone CI of
-       commit 5675023, 94 min 50 s and 707 CPU-minutes, macro_rw 3.4 s per simulated ns
-       (extracted array; over the aim: pending ``ci_time``, ``sim_speed``).
+       commit d16167f, 63 min 4 s and 483 CPU-minutes, macro_rw 2.8 s of CPU per simulated
+       ns (extracted array; over the aim: pending ``ci_time``, ``sim_speed``).
    * - R10
      - Writing a 1 over a 0: the undriven write bitline droops to about 0.65 V (ss -40 C)
        while WWL is on, so the written node is held by the weak pull-up alone.
@@ -125,8 +125,8 @@ costs a landing; *low* costs margin or time only.
      - medium
      - Mismatch rows on column and row slices, at most about 30 CPU-minutes together, run at
        exactly the named conditions.
-     - CI's CPU-minutes per row in the README; the three rows cost more than 30
-       (pending ``slice_cost``).
+     - CI's CPU-minutes per row in the README: the three rows cost 34 in the clean-clone CI
+       of commit d16167f (pending ``slice_cost``).
    * - R15
      - Icarus ignores $setuphold, so a hold violation on the test port passes the self-test
        bench by event order.
@@ -141,9 +141,9 @@ costs a landing; *low* costs margin or time only.
      - Every estimate at 0.2 fF/um on the drawn pitch, RCLK and DONE to the replica included
        (about 115 um); RCLK, SAE, the DONE buffer and the test-mode select buffers sized for
        their new loads (notes/wire-loads-drawn-pitch.md).
-     - ``read_access`` at ss, extracted (``signoff sim``): 2.90 to 3.05 ns at -40 C, 2.92 to
-       3.07 ns at 85 C; ``read_margin`` nominal at ss, sf -40 C and fs 85 C and
-       ``write_end`` nominal at ff and fs 85 C rerun, all met; every row in CI.
+     - ``read_access`` at ss, extracted: 2.90 to 3.05 ns at -40 C, 2.92 to 3.07 ns at 85 C;
+       ``read_margin`` (mean - 3 sigma, worst 46.0% at fs 85 C) and ``write_end`` (least
+       0.38 ns, no flips) met in the clean-clone CI of commit d16167f.
    * - R17
      - CI had no room for the next step: 95 min and 707 CPU-minutes of the 120 minute cut.
      - medium
@@ -152,7 +152,9 @@ costs a landing; *low* costs margin or time only.
        sweeps slowly only where cells flip; both circuit faults aim at a two-run nominal
        row; the configurations run side by side and all ten macro_rw runs start at once
        (notes/ci-schedule.md).
-     - The clean-clone ``.ci/run`` wall time and CPU-minutes in the README.
+     - The clean-clone ``.ci/run`` of commit d16167f: 63 min 4 s on 8 cores and 483
+       CPU-minutes, within the 75 minute and 560 CPU-minute budget (README, with each
+       bench's CPU-minutes).
    * - R18, R22
      - The replica bitline, with its 61 fF MIM load, precharged through a data column's
        0.3 um device: 3.46 ns to 90% against 1.28 ns for a data bitline (ss -40 C), and no
@@ -163,8 +165,8 @@ costs a landing; *low* costs margin or time only.
        8 ns high and 8 ns low on the read_margin slice.
      - Rows ``read_back_to_back`` (second read's margin at least 20%) and
        ``read_back_to_back_data`` at ss -40 C: 78.3% and 78.6% for the two reads, RBL_REP
-       at 1.14 V at the second rise, 0 read errors (``signoff sim``, slice); the datasheet's
-       shortest cycle.
+       at 1.14 V at the second rise, 0 read errors (slice, clean-clone CI of commit
+       d16167f); the datasheet's shortest cycle.
    * - R19
      - The standby margin is the thinnest of the binding rows: 2.67 of 3 uA, the routed
        controller 1.45 uA of it.
@@ -174,8 +176,8 @@ costs a landing; *low* costs margin or time only.
        measured and floating write bitlines would save 0.11 uA
        (notes/standby-write-bitlines.md). Pending ``standby_bist_share`` and
        ``standby_array_share``.
-     - ``standby`` with each block's share on jerram_macro (2.677 uA at ff, extracted,
-       ``signoff sim``; CI figure in the README).
+     - ``standby`` with each block's share on jerram_macro: 2.677 uA at ff, the controller
+       1.452 uA (extracted, clean-clone CI of commit d16167f).
    * - R24
      - A switched controller rail would start its flops anywhere when TEST_EN rises.
      - high

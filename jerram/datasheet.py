@@ -30,6 +30,7 @@ SOURCE = {
     "hold_snm": "schematic (cell)",
     "write_margin": "schematic (cell)",
     "read_margin": "slice",
+    "read_back_to_back": "slice",
     "write_pulse": "slice",
     "write_end": "slice",
     "model_agreement": "model against extracted",

@@ -39,8 +39,8 @@ project's last run. **Source** says what was simulated: *extracted* is the macro
 hand-written schematic with the drawn array's capacitance-only extraction in place of the
 array (every macro bench), *schematic* is hand-written netlists with junction areas and
 estimated wire loads, *slice* is a schematic slice of the macro carrying the drawn array's
-extracted capacitance per line. The run: `.ci/run` on a clean clone of commit 5675023, 2026-12-26
-(`signoff run` on both configurations, all corners, 30 fixed-seed mismatch samples where
+extracted capacitance per line. The run: `.ci/run` on a clean clone of commit d16167f, 2026-12-26
+(`signoff run` on every configuration, all corners, 30 fixed-seed mismatch samples where
 the row asks).
 
 | row | limit | figure | where (worst) | source | status |
@@ -48,25 +48,27 @@ the row asks).
 | write_read_tt: 16 writes, 16 reads (+ read, write, idle, read), 50 MHz, 120 mV p-p 130 MHz disturbance | 0 bit errors | 0 of 576 strobed bits | tt | extracted | met |
 | write_read: the same at every corner | 0 bit errors | 0 | tt, ss, ff, sf, fs | extracted | met |
 | write_read_200mv (stretch): 200 mV p-p | 0 bit errors | 0 | every corner | extracted | met |
-| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 2.92 ns | ss 85 C (2.90 ns at -40 C) | extracted | met |
-| read_access_4ns (stretch) | at most 4 ns | 2.92 ns | ss 85 C (2.90 ns at -40 C) | extracted | met |
+| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 3.07 ns | ss 85 C (3.05 ns at -40 C) | extracted | met |
+| read_access_4ns (stretch) | at most 4 ns | 3.07 ns | ss 85 C (3.05 ns at -40 C) | extracted | met |
 | hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic (cell) | met |
 | write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic (cell) | met |
-| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.67 uA (ctrl 0.24, decoder 0.15, array 0.44, columns 0.38, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
-| average_power: tt, alternating writes and reads | at most 220 uW | 106 uW (2.13 pJ a cycle) | tt | extracted | met |
+| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.68 uA (ctrl 0.25, decoder 0.15, array 0.44, columns 0.39, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
+| average_power: tt, alternating writes and reads | at most 220 uW | 110 uW (2.20 pJ a cycle, 8 cycles after 4 warm-up) | tt | extracted | met |
 | startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | extracted | met |
-| model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 3.5% (3.2 to 3.5% at the five corners) | ff (1.284 ns against 1.330 ns) | model against extracted | met |
+| model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 3.9% (2.9 to 3.9% at the five corners) | ff (1.350 ns against 1.404 ns) | model against extracted | met |
 | bist_bench: March C- controller around the model, one fault at a time | 0 failures | 0 (5,408 faults, 0 missed) | | model (Icarus) | met |
 | bist_setup_slack, bist_hold_slack: routed controller, slow and fast, 5% derate | at least 0 ns | 0.464 ns, 0.118 ns | slow, fast (BIST_START) | routed (OpenSTA) | met |
 | bist_route_violations | 0 | 0 | | routed (OpenROAD) | met |
 | dout_holds (project): extra DOUT transitions in macro_rw | 0 | 0 | every corner | extracted | met |
 | bits_strobed (project): bits macro_rw strobes | 576 | 576 | every corner | extracted | met |
-| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 30.6% | fs 85 C (34.3% at sf -40 C) | slice | met |
-| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.34 ns | fs 85 C (0.51 ns at sf -40 C) | slice | met |
+| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 46.0% | fs 85 C (49.6% at sf -40 C) | slice | met |
+| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.45 ns | fs 85 C (0.67 ns at sf -40 C) | slice | met |
 | read_slice_data (project): wrong DOUT or latch input in the slice read | 0 | 0 | ss, sf -40 C, ss, fs 85 C | slice | met |
-| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 8.0 | sf -40 C | slice | met |
-| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.35 ns | ff 85 C (least of 30 samples) | slice | met |
+| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 7.4 | sf -40 C | slice | met |
+| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.38 ns | ff 85 C (least of 30 samples) | slice | met |
 | write_end_flips (project): written and half-selected cells that flip, every sample | 0 | 0 | ff, fs 85 C | slice | met |
+| read_back_to_back (project): the second of two reads at 8 ns high and 8 ns low, margin as read_margin, nominal draw | at least 20% | 78.6% (the first read 78.3%), 0 read errors | ss -40 C | slice | met |
+| read_margin_nominal (project): read_margin at the nominal draw, the row the two circuit faults aim at | at least 20% | 74.0% | sf -40 C (87.3% at ss) | slice | met |
 | array_write_read (jerram_array alone): every word written and read on the drawn array | 0 bit errors | 0 | every corner | extracted | met |
 | jerram_array DRC, LVS | 0 errors, match | 0, match | | drawn | met |
 
@@ -81,7 +83,17 @@ out of reach after three recorded attempts each: a faster wordline costs the dec
 share of standby current, and a static sense inverter's trip at ss stays near VDD - |Vtp|
 (`notes/rowdec-edge-85c.md`, `notes/sense-trip.md`).
 
-Cost in CI (707 CPU-minutes in all; each bench's figure is the sum of its runs' times from the CI run's folders, one thread a run): macro_rw 417 (ten runs), startup 45, read_margin 40, model_agreement 30, power 24, write_margin 19, read_access 17, write_end 16, write_pulse 15, standby 9, hold_snm 2, bist_flow 2, and bist_bench 4 minutes of wall with four simulators side by side (about 12 CPU-minutes measured outside CI); the three faults 9 minutes of wall; the drawn array's configuration about 4 minutes of wall.
+Cost in CI (483 CPU-minutes in all, 63 min of wall on 8 cores; each bench's figure is the
+user and system time of its runs, from the kernel's process accounting joined to the run
+folders, one thread a run): macro_rw 337 (ten runs, 33 to 35 each), startup 31, read_margin 17
+(122 runs: 120 samples and the two nominal runs), read_access 14, the drawn array's array_rw 12,
+model_agreement 11, power 9, write_end 9, write_pulse 8, bist_bench 8, standby 6, the three
+circuit and logic faults 8 (the self-test fault's bist_bench 7.9, each read_margin fault two runs
+of 0.3), the runs shorter than the 5 s sampling interval (write_margin, hold_snm, the model's
+block decks: 481 runs) 6.5 together, the self-test flow twice (make bist-flow and its bench) 1,
+and the rest (tests, layout, DRC, LVS, extraction) about 3. The record before this
+one (707 CPU-minutes in all) gave each bench the sum of its runs' times from their folders,
+so its figures per bench do not compare with these.
 
 Design notes: `notes/` (design failures with cause and fix, the crossings of the
 specification's ranges, the I_off measurement, the solver's step limit). The design
@@ -97,10 +109,18 @@ Two commands do all the set-up on a fresh machine with the tools below:
 `.ci/run` is what CI runs: it installs what it uses, regenerates the array netlist and
 the bench stimulus and checks they match the committed ones, draws the array, takes the
 self-test controller through the stock flow (`make bist-flow`), runs `make check` and
-prints `signoff/pending`. Recorded: the whole `.ci/run` of commit 5675023 passed from a clean clone (both configurations SIGNOFF PASS) in 94 min 50 s wall on 8 cores and 707 CPU-minutes (user and system time of the whole run), against the 30 minute and 200 CPU-minute aim; the ten macro_rw runs alone take 417 CPU-minutes, so the run is bound by CPU, not by its order. macro_rw costs about 3.4 s per simulated ns
-with eight runs side by side on the drawn array's extraction (2.6 s alone, over its first
-100 ns at tt, `notes/sim-step-limit.md`). Both stand in
-`signoff/pending`; `notes/sim-step-limit.md` says why the 50 ps step limit stays.
+prints `signoff/pending`. The configurations run side by side, and the model's with at least ten runs at once, so that
+its ten macro_rw runs start together (`notes/ci-schedule.md`); the slices and the model's
+one-cycle core read start from the typical corner's operating point as `.nodeset` guesses
+(`make nodesets`). Recorded: the whole `.ci/run` of commit d16167f passed from a clean
+clone (jerram and jerram_array SIGNOFF PASS, the decoder's, the column's and the bank's
+configurations SIGNOFF OPEN with their rows pending) in 63 min 4 s wall on 8 cores and 483
+CPU-minutes (user and system time of the whole run, `/usr/bin/time -v`), within the 75
+minute and 560 CPU-minute budget and over the 30 minute and 200 CPU-minute aim. The ten
+macro_rw runs took 337 of them and 44 minutes of wall with ten runs sharing eight cores;
+macro_rw costs about 2.3 s of CPU per simulated ns over its first 60 ns at tt, and running
+side by side costs no CPU time (`notes/ci-schedule.md`); its 50 ps step limit stays
+(`notes/sim-step-limit.md`).
 
 Longer runs are make targets whose results are recorded: `make sweep-phase SPAN=0.77`
 (macro_rw over one step of the disturbance's phase grid at ss and sf, 8 runs, 0 errors,
@@ -132,7 +152,7 @@ is not reached.
 | `model/` | the timed SystemVerilog model of the macro and its one-read Icarus bench |
 | `rtl/` | the March C- self-test controller (SystemVerilog) |
 | `flow/` | the controller's stock OpenROAD flow script, its constraints and settings, and the routed netlist's SPICE writer |
-| `signoff/` | `jerram.toml` (kind models) and `jerram_array.toml` (kind analog, the drawn array), their locked limits, `pending` |
+| `signoff/` | `jerram.toml` (kind models) and `jerram_array.toml` (kind analog, the drawn array), their locked limits, `pending`; `jerram_rowdec.toml`, `jerram_column.toml` and `jerram_bank.toml` with their locked limits, for the decoder, the column periphery and the bank that places them with the array, whose drawings are not made yet (their rows stand in `pending`) |
 | `sweeps/` | configurations for runs outside CI (the crossings) |
 | `jerram/` | product code: butterfly margin extraction, the layout rule check (LU.b, wide-metal spacing), the array netlist and stimulus generators, the model's parameter extraction (model_agreement), the self-test bench's runner, the operating-point guesses, the datasheet's tables and plots, the demo and the phase sweep |
 | `tests/` | tests of the product code; `tests/cases/` test inputs the project writes, `tests/faults/` the planted faults |
