@@ -26,3 +26,9 @@ logic is the March sequencer, the five backgrounds' test data and the 16-bit com
 (222 cells after synthesis). Without a supply switch for the controller, or a
 lower-leakage cell library, the 1.2 uA share is out of reach: three attempts, best
 1.452 uA, pending standby_bist_share.
+
+Later, the standby bench places jerram_macro (jerram_core and the routed controller as one
+subcircuit) in place of its own wiring: 2.6689 uA at ff before and after, every block's
+share the same (`signoff sim signoff/jerram.toml standby --corner ff`, 2026-12-26). With the
+periphery's wires at the drawn pitch and the replica's wider precharge the macro draws
+2.677 uA, the controller still 1.452 uA (clean-clone CI of commit d16167f).

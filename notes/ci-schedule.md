@@ -20,3 +20,9 @@ the wall time. Running side by side costs no CPU time here, so fewer runs at onc
 lever on the CPU-minutes, only on the order. `rusage all` on the same deck cut to 60 ns:
 135.5 s of transient for 1,389 time points and 5,144 Newton iterations, 2.26 s per
 simulated ns of CPU time, plus 12 s of parsing and 12 s of operating point.
+
+After: the clean-clone `.ci/run` of commit d16167f (with the slices' and the core read's
+stored operating points, the shorter power, startup and write_margin benches and the
+faults on the nominal read_margin row) took 63 min 4 s on 8 cores and 483 CPU-minutes.
+The ten macro_rw runs started together and ended after 44 minutes, 33 to 35 CPU-minutes
+each (process accounting); the drawn array's configuration ran beside them.

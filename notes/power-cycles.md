@@ -28,3 +28,7 @@ stimulus matches the longer pattern's up to the end of the measured window.
 
 Other simulations shared the machine during both runs, so the times compare only roughly;
 the simulated time is halved.
+
+In the clean-clone CI of commit d16167f, with the periphery's wires at the drawn pitch
+(notes/wire-loads-drawn-pitch.md), the 8-cycle figure is 110.2 uW: the longer PRE_B, WE,
+SAE, RCLK and DONE wires add about 4 uW.
