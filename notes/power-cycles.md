@@ -31,4 +31,4 @@ the simulated time is halved.
 
 In the clean-clone CI of commit d16167f, with the periphery's wires at the drawn pitch
 (notes/wire-loads-drawn-pitch.md), the 8-cycle figure is 110.2 uW: the longer PRE_B, WE,
-SAE, RCLK and DONE wires add about 4 uW.
+SAE, RCLK and DONE wires and the drivers sized for them add about 4 uW.
