@@ -197,7 +197,7 @@ In ngspice, the routed controller (the kit's cell netlists) with jerram_core on 
 extracted array found a cell held at 1 in word 1 at ss and at ff: BIST_FAIL rose with
 BIST_ADDR = 1 on the compare of the first r0 of that word (`make test-mode`, not a CI row,
 run on 2026-12-26 on the controller netlist the flow writes now, about 33 CPU-minutes a
-corner, and again at ff on jerram_macro, which places both; `notes/test-mode.md`).
+corner, and again at ss and ff on jerram_macro, which places both; `notes/test-mode.md`).
 
 ## Power
 

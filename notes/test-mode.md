@@ -36,7 +36,9 @@ The table's runs wired the controller to jerram_core in the bench itself. With j
 in its place the bench was run again at ff only (`signoff sim signoff/jerram.toml test_mode
 --corner ff --samples 0 -j 1`, 2026-12-26, the same controller netlist, md5 a854ab30, beside
 one other simulation): word 0 read 0000, word 1 read 0020, BIST_FAIL set at the CLK fall at
-460 ns with BIST_ADDR = 1, in 26.5 minutes. ss was not run again.
+460 ns with BIST_ADDR = 1, in 26.5 minutes. At ss the same (`--corner ss`, alone on the
+machine, 2026-12-26): word 0 read 0000, word 1 read 0020, BIST_FAIL at the 460 ns fall with
+BIST_ADDR = 1, in 28.6 minutes.
 
 Earlier, on the netlist routed before the flow's last two changes of settings (md5
 f9beb5881bfc590a97fd8bfcf3fe827a), the same runs gave the same reads and the same
