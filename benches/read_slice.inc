@@ -114,9 +114,7 @@ xc_r11_c14 0 rwl11 wbl14 wblb14 rbl14 vdd 0 stored0
 xc_r12_c14 0 rwl12 wbl14 wblb14 rbl14 vdd 0 stored0
 xc_r13_c14 0 rwl13 wbl14 wblb14 rbl14 vdd 0 stored0
 xc_r14_c14 0 rwl14 wbl14 wblb14 rbl14 vdd 0 stored0
-xpre14 pre_b rbl14 wbl14 wblb14 so14 vdd 0 jerram_pre
-xwdrv14 dl14 we wbl14 wblb14 vdd 0 jerram_wdrv
-xsense14 rbl14 sae so14 dout14 vdd 0 jerram_sense
+xcol14 pre_b we sae dl14 wbl14 wblb14 rbl14 so14 dout14 vdd 0 jerram_column
 cdout14 dout14 0 20f
 
 * data column 15: reads 0, the other rows hold 1: no leakage helps it
@@ -136,9 +134,7 @@ xc_r11_c15 0 rwl11 wbl15 wblb15 rbl15 vdd 0 stored1
 xc_r12_c15 0 rwl12 wbl15 wblb15 rbl15 vdd 0 stored1
 xc_r13_c15 0 rwl13 wbl15 wblb15 rbl15 vdd 0 stored1
 xc_r14_c15 0 rwl14 wbl15 wblb15 rbl15 vdd 0 stored1
-xpre15 pre_b rbl15 wbl15 wblb15 so15 vdd 0 jerram_pre
-xwdrv15 dl15 we wbl15 wblb15 vdd 0 jerram_wdrv
-xsense15 rbl15 sae so15 dout15 vdd 0 jerram_sense
+xcol15 pre_b we sae dl15 wbl15 wblb15 rbl15 so15 dout15 vdd 0 jerram_column
 cdout15 dout15 0 20f
 
 * wires: each line's capacitance from the drawn array's extraction, spread over its cells;
@@ -241,4 +237,4 @@ csae_cols sae 0 13f     ; 14 latch enables, 0.9 fF each
 * stored states
 .ic v(rbl0)={vdd} v(rbl1)={vdd} v(rbl2)={vdd} v(rbl3)={vdd} v(rbl4)={vdd} v(rbl5)={vdd} v(rbl6)={vdd}
 .ic v(rbl7)={vdd} v(rbl8)={vdd} v(rbl9)={vdd} v(rbl10)={vdd} v(rbl11)={vdd} v(rbl12)={vdd} v(rbl13)={vdd}
-.ic v(xsense14.q)=0 v(xsense14.qb)={vdd} v(xsense15.q)={vdd} v(xsense15.qb)=0 v(xrep.xdet.q)=0 v(xrep.xdet.qb)={vdd}
+.ic v(xcol14.xsense.q)=0 v(xcol14.xsense.qb)={vdd} v(xcol15.xsense.q)={vdd} v(xcol15.xsense.qb)=0 v(xrep.xcol.xsense.q)=0 v(xrep.xcol.xsense.qb)={vdd}

@@ -119,38 +119,22 @@ xc_r13_c15 wwl13 0 wbl15 wblb15 rbl15 vdd 0 stored1
 xc_r14_c15 wwl14 0 wbl15 wblb15 rbl15 vdd 0 stored1
 
 * column periphery
-xpre0 pre_b rbl0 wbl0 wblb0 0 vdd 0 jerram_pre
-xwdrv0 dl0 we wbl0 wblb0 vdd 0 jerram_wdrv
-xpre1 pre_b rbl1 wbl1 wblb1 0 vdd 0 jerram_pre
-xwdrv1 dl1 we wbl1 wblb1 vdd 0 jerram_wdrv
-xpre2 pre_b rbl2 wbl2 wblb2 0 vdd 0 jerram_pre
-xwdrv2 dl2 we wbl2 wblb2 vdd 0 jerram_wdrv
-xpre3 pre_b rbl3 wbl3 wblb3 0 vdd 0 jerram_pre
-xwdrv3 dl3 we wbl3 wblb3 vdd 0 jerram_wdrv
-xpre4 pre_b rbl4 wbl4 wblb4 0 vdd 0 jerram_pre
-xwdrv4 dl4 we wbl4 wblb4 vdd 0 jerram_wdrv
-xpre5 pre_b rbl5 wbl5 wblb5 0 vdd 0 jerram_pre
-xwdrv5 dl5 we wbl5 wblb5 vdd 0 jerram_wdrv
-xpre6 pre_b rbl6 wbl6 wblb6 0 vdd 0 jerram_pre
-xwdrv6 dl6 we wbl6 wblb6 vdd 0 jerram_wdrv
-xpre7 pre_b rbl7 wbl7 wblb7 0 vdd 0 jerram_pre
-xwdrv7 dl7 we wbl7 wblb7 vdd 0 jerram_wdrv
-xpre8 pre_b rbl8 wbl8 wblb8 0 vdd 0 jerram_pre
-xwdrv8 dl8 we wbl8 wblb8 vdd 0 jerram_wdrv
-xpre9 pre_b rbl9 wbl9 wblb9 0 vdd 0 jerram_pre
-xwdrv9 dl9 we wbl9 wblb9 vdd 0 jerram_wdrv
-xpre10 pre_b rbl10 wbl10 wblb10 0 vdd 0 jerram_pre
-xwdrv10 dl10 we wbl10 wblb10 vdd 0 jerram_wdrv
-xpre11 pre_b rbl11 wbl11 wblb11 0 vdd 0 jerram_pre
-xwdrv11 dl11 we wbl11 wblb11 vdd 0 jerram_wdrv
-xpre12 pre_b rbl12 wbl12 wblb12 0 vdd 0 jerram_pre
-xwdrv12 dl12 we wbl12 wblb12 vdd 0 jerram_wdrv
-xpre13 pre_b rbl13 wbl13 wblb13 0 vdd 0 jerram_pre
-xwdrv13 dl13 we wbl13 wblb13 vdd 0 jerram_wdrv
-xpre14 pre_b rbl14 wbl14 wblb14 0 vdd 0 jerram_pre
-xwdrv14 dl14 we wbl14 wblb14 vdd 0 jerram_wdrv
-xpre15 pre_b rbl15 wbl15 wblb15 0 vdd 0 jerram_pre
-xwdrv15 dl15 we wbl15 wblb15 vdd 0 jerram_wdrv
+xcol0 pre_b we sae dl0 wbl0 wblb0 rbl0 so0 dout0 vdd 0 jerram_column
+xcol1 pre_b we sae dl1 wbl1 wblb1 rbl1 so1 dout1 vdd 0 jerram_column
+xcol2 pre_b we sae dl2 wbl2 wblb2 rbl2 so2 dout2 vdd 0 jerram_column
+xcol3 pre_b we sae dl3 wbl3 wblb3 rbl3 so3 dout3 vdd 0 jerram_column
+xcol4 pre_b we sae dl4 wbl4 wblb4 rbl4 so4 dout4 vdd 0 jerram_column
+xcol5 pre_b we sae dl5 wbl5 wblb5 rbl5 so5 dout5 vdd 0 jerram_column
+xcol6 pre_b we sae dl6 wbl6 wblb6 rbl6 so6 dout6 vdd 0 jerram_column
+xcol7 pre_b we sae dl7 wbl7 wblb7 rbl7 so7 dout7 vdd 0 jerram_column
+xcol8 pre_b we sae dl8 wbl8 wblb8 rbl8 so8 dout8 vdd 0 jerram_column
+xcol9 pre_b we sae dl9 wbl9 wblb9 rbl9 so9 dout9 vdd 0 jerram_column
+xcol10 pre_b we sae dl10 wbl10 wblb10 rbl10 so10 dout10 vdd 0 jerram_column
+xcol11 pre_b we sae dl11 wbl11 wblb11 rbl11 so11 dout11 vdd 0 jerram_column
+xcol12 pre_b we sae dl12 wbl12 wblb12 rbl12 so12 dout12 vdd 0 jerram_column
+xcol13 pre_b we sae dl13 wbl13 wblb13 rbl13 so13 dout13 vdd 0 jerram_column
+xcol14 pre_b we sae dl14 wbl14 wblb14 rbl14 so14 dout14 vdd 0 jerram_column
+xcol15 pre_b we sae dl15 wbl15 wblb15 rbl15 so15 dout15 vdd 0 jerram_column
 
 * wires: each line's capacitance from the drawn array's extraction, spread over its cells;
 * resistance estimated at 0.5 ohm/um (the extraction is capacitance only)

@@ -27,53 +27,21 @@ xarray wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 ww
 + rbl4 rbl3 rbl2 rbl1 rbl0 rwl_rep rbl_rep VDD_ARRAY VSS jerram_array
 * ---- replica column periphery: DONE ----
 xrep rclk pre_b rwl_rep rbl_rep done VDD_COL VSS jerram_replica
-* ---- column periphery, one set a column ----
-xpre15 pre_b rbl15 wbl15 wblb15 so15 VDD_COL VSS jerram_pre
-xwdrv15 dl15 we wbl15 wblb15 VDD_COL VSS jerram_wdrv
-xsense15 rbl15 sae so15 DOUT15 VDD_COL VSS jerram_sense
-xpre14 pre_b rbl14 wbl14 wblb14 so14 VDD_COL VSS jerram_pre
-xwdrv14 dl14 we wbl14 wblb14 VDD_COL VSS jerram_wdrv
-xsense14 rbl14 sae so14 DOUT14 VDD_COL VSS jerram_sense
-xpre13 pre_b rbl13 wbl13 wblb13 so13 VDD_COL VSS jerram_pre
-xwdrv13 dl13 we wbl13 wblb13 VDD_COL VSS jerram_wdrv
-xsense13 rbl13 sae so13 DOUT13 VDD_COL VSS jerram_sense
-xpre12 pre_b rbl12 wbl12 wblb12 so12 VDD_COL VSS jerram_pre
-xwdrv12 dl12 we wbl12 wblb12 VDD_COL VSS jerram_wdrv
-xsense12 rbl12 sae so12 DOUT12 VDD_COL VSS jerram_sense
-xpre11 pre_b rbl11 wbl11 wblb11 so11 VDD_COL VSS jerram_pre
-xwdrv11 dl11 we wbl11 wblb11 VDD_COL VSS jerram_wdrv
-xsense11 rbl11 sae so11 DOUT11 VDD_COL VSS jerram_sense
-xpre10 pre_b rbl10 wbl10 wblb10 so10 VDD_COL VSS jerram_pre
-xwdrv10 dl10 we wbl10 wblb10 VDD_COL VSS jerram_wdrv
-xsense10 rbl10 sae so10 DOUT10 VDD_COL VSS jerram_sense
-xpre9 pre_b rbl9 wbl9 wblb9 so9 VDD_COL VSS jerram_pre
-xwdrv9 dl9 we wbl9 wblb9 VDD_COL VSS jerram_wdrv
-xsense9 rbl9 sae so9 DOUT9 VDD_COL VSS jerram_sense
-xpre8 pre_b rbl8 wbl8 wblb8 so8 VDD_COL VSS jerram_pre
-xwdrv8 dl8 we wbl8 wblb8 VDD_COL VSS jerram_wdrv
-xsense8 rbl8 sae so8 DOUT8 VDD_COL VSS jerram_sense
-xpre7 pre_b rbl7 wbl7 wblb7 so7 VDD_COL VSS jerram_pre
-xwdrv7 dl7 we wbl7 wblb7 VDD_COL VSS jerram_wdrv
-xsense7 rbl7 sae so7 DOUT7 VDD_COL VSS jerram_sense
-xpre6 pre_b rbl6 wbl6 wblb6 so6 VDD_COL VSS jerram_pre
-xwdrv6 dl6 we wbl6 wblb6 VDD_COL VSS jerram_wdrv
-xsense6 rbl6 sae so6 DOUT6 VDD_COL VSS jerram_sense
-xpre5 pre_b rbl5 wbl5 wblb5 so5 VDD_COL VSS jerram_pre
-xwdrv5 dl5 we wbl5 wblb5 VDD_COL VSS jerram_wdrv
-xsense5 rbl5 sae so5 DOUT5 VDD_COL VSS jerram_sense
-xpre4 pre_b rbl4 wbl4 wblb4 so4 VDD_COL VSS jerram_pre
-xwdrv4 dl4 we wbl4 wblb4 VDD_COL VSS jerram_wdrv
-xsense4 rbl4 sae so4 DOUT4 VDD_COL VSS jerram_sense
-xpre3 pre_b rbl3 wbl3 wblb3 so3 VDD_COL VSS jerram_pre
-xwdrv3 dl3 we wbl3 wblb3 VDD_COL VSS jerram_wdrv
-xsense3 rbl3 sae so3 DOUT3 VDD_COL VSS jerram_sense
-xpre2 pre_b rbl2 wbl2 wblb2 so2 VDD_COL VSS jerram_pre
-xwdrv2 dl2 we wbl2 wblb2 VDD_COL VSS jerram_wdrv
-xsense2 rbl2 sae so2 DOUT2 VDD_COL VSS jerram_sense
-xpre1 pre_b rbl1 wbl1 wblb1 so1 VDD_COL VSS jerram_pre
-xwdrv1 dl1 we wbl1 wblb1 VDD_COL VSS jerram_wdrv
-xsense1 rbl1 sae so1 DOUT1 VDD_COL VSS jerram_sense
-xpre0 pre_b rbl0 wbl0 wblb0 so0 VDD_COL VSS jerram_pre
-xwdrv0 dl0 we wbl0 wblb0 VDD_COL VSS jerram_wdrv
-xsense0 rbl0 sae so0 DOUT0 VDD_COL VSS jerram_sense
+* ---- column periphery, one block a column ----
+xcol15 pre_b we sae dl15 wbl15 wblb15 rbl15 so15 DOUT15 VDD_COL VSS jerram_column
+xcol14 pre_b we sae dl14 wbl14 wblb14 rbl14 so14 DOUT14 VDD_COL VSS jerram_column
+xcol13 pre_b we sae dl13 wbl13 wblb13 rbl13 so13 DOUT13 VDD_COL VSS jerram_column
+xcol12 pre_b we sae dl12 wbl12 wblb12 rbl12 so12 DOUT12 VDD_COL VSS jerram_column
+xcol11 pre_b we sae dl11 wbl11 wblb11 rbl11 so11 DOUT11 VDD_COL VSS jerram_column
+xcol10 pre_b we sae dl10 wbl10 wblb10 rbl10 so10 DOUT10 VDD_COL VSS jerram_column
+xcol9 pre_b we sae dl9 wbl9 wblb9 rbl9 so9 DOUT9 VDD_COL VSS jerram_column
+xcol8 pre_b we sae dl8 wbl8 wblb8 rbl8 so8 DOUT8 VDD_COL VSS jerram_column
+xcol7 pre_b we sae dl7 wbl7 wblb7 rbl7 so7 DOUT7 VDD_COL VSS jerram_column
+xcol6 pre_b we sae dl6 wbl6 wblb6 rbl6 so6 DOUT6 VDD_COL VSS jerram_column
+xcol5 pre_b we sae dl5 wbl5 wblb5 rbl5 so5 DOUT5 VDD_COL VSS jerram_column
+xcol4 pre_b we sae dl4 wbl4 wblb4 rbl4 so4 DOUT4 VDD_COL VSS jerram_column
+xcol3 pre_b we sae dl3 wbl3 wblb3 rbl3 so3 DOUT3 VDD_COL VSS jerram_column
+xcol2 pre_b we sae dl2 wbl2 wblb2 rbl2 so2 DOUT2 VDD_COL VSS jerram_column
+xcol1 pre_b we sae dl1 wbl1 wblb1 rbl1 so1 DOUT1 VDD_COL VSS jerram_column
+xcol0 pre_b we sae dl0 wbl0 wblb0 rbl0 so0 DOUT0 VDD_COL VSS jerram_column
 .ends jerram_core

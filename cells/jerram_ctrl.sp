@@ -170,11 +170,11 @@ xmp_endb end_b end_q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=
 xmn_endb end_b end_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * wire loads
-cw_pre_b PRE_B VSS 23.5f  ; 117 um along the column periphery (17 columns x 6.9 um)
-cw_we    WE    VSS 22f    ; 110 um along the 16 write drivers (16 x 6.9 um)
-cw_sae   SAE   VSS 22f    ; 110 um along the 16 output latches (16 x 6.9 um)
-cw_rclk  RCLK  VSS 33.5f  ; 16 rows x 3.28 um along the decoder plus ~115 um to the replica driver
-cw_wclk  WCLK  VSS 10.5f  ; 16 rows x 3.28 um along the decoder
+cw_pre_b PRE_B VSS 5f     ; ~25 um across the decoder's foot to the first column (the drawn columns carry their own run)
+cw_we    WE    VSS 5f     ; ~25 um, as PRE_B
+cw_sae   SAE   VSS 5f     ; ~25 um, as PRE_B
+cw_rclk  RCLK  VSS 25f    ; ~10 um to the decoder's foot plus ~115 um to the replica driver (the drawn decoder carries its own run)
+cw_wclk  WCLK  VSS 2f     ; ~10 um to the decoder's foot
 cw_al3   AL3   VSS 4f     ; ~20 um to the predecoders
 cw_al2   AL2   VSS 4f     ; ~20 um
 cw_al1   AL1   VSS 4f     ; ~20 um

@@ -1,17 +1,14 @@
 * jerram_replica: replica column periphery that times the read sense
-* The detector is jerram_sense itself, so a supply step moves both trips alike; the
-* margin comes only from the two discharging cells and the added MIM load.
+* The detector is a data column's own sense, wiring included, so a supply step moves both
+* trips alike; the margin comes only from the two discharging cells and the added MIM load.
 .subckt jerram_replica RCLK PRE_B RWL_REP RBL_REP DONE VDD VSS
 
 * replica RWL driver, as a row's
 xrwl RCLK VDD VDD RWL_REP VDD VSS jerram_wldrv
 
-* precharge and keeper
-xpre  PRE_B RBL_REP VDD VDD so_rep VDD VSS jerram_pre                     ; same block as a data column; its write-bitline devices idle (both ends at VDD)
-xmp_pre_rep RBL_REP PRE_B VDD VDD sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; with xpre's 0.3 um, 4x a data column's precharge for about 4x its bitline load (the MIM)
-
-* detector: the data sense itself
-xdet  RBL_REP VSS so_rep dout_nc VDD VSS jerram_sense                  ; exact copy of the data sense inverter: same trip, same VDD tracking
+* precharge, keeper and detector
+xcol PRE_B VSS VSS VSS VDD VDD RBL_REP so_rep dout_nc VDD VSS jerram_column ; the data columns' drawn block: write driver idle, write bitlines at VDD, latch closed
+xmp_pre_rep RBL_REP PRE_B VDD VDD sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u ; with the column's 0.3 um, 4x a data column's precharge for about 4x its bitline load (the MIM)
 
 * DONE buffer
 xmp_d1 done_n so_rep VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   ; small: SO's load stays close to a data column's

@@ -6,7 +6,8 @@ no one writes by hand. This module holds that pattern logic and writes, for each
 bench, the pins' sources and the pattern's timing and expected words as .csparam
 lines; the decks in benches/ are written by hand and include these files. For the
 standby and test_mode benches, which run jerram_macro, it also writes
-tests/cases/standby_state.inc, the stored words set with .ic on every cell's Q and QB.
+tests/cases/standby_state.inc, the stored words set with .ic on every cell's Q and QB,
+and the bank_rw bench's tests/cases/bank_rw_state.inc.
 
 Pin timing follows the architecture's timing budget: CLK rises every 20 ns (50 MHz)
 and stays high 8 ns, the shortest high phase allowed; each input holds its valid value
@@ -336,6 +337,28 @@ def standby_state(names=NAMES):
     return "\n".join(s) + "\n"
 
 
+BANK_WORD = 0xA5C3     # bank_rw: row 15 is written with this word, row 0 with its complement
+BANK_PATH = "xbank.xarray"
+
+
+def bank_state(names=NAMES):
+    """Stored state of the bank_rw bench: rows 15 and 0 start opposite to the words the
+    bench writes into them, so every bit of both writes flips its cell; the rows between
+    hold row 0's word."""
+    sep = "." if names == "schematic" else "_"
+    inverse = BANK_WORD ^ 0xFFFF
+    s = [f"* bank_rw stored state: {GENERATED}", f"* {names} node names",
+         f".csparam bank_word = {BANK_WORD}"]
+    for r in range(WORDS):
+        stored = inverse if r == 15 else BANK_WORD if r == 0 else inverse
+        for c in range(BITS):
+            q = (stored >> c) & 1
+            qv, qbv = ("{vdd}", "0") if q else ("0", "{vdd}")
+            cell = f"{BANK_PATH}{sep}xc_r{r}_c{c}{sep}"
+            s.append(f".ic v({cell}q)={qv} v({cell}qb)={qbv}")
+    return "\n".join(s) + "\n"
+
+
 STIMULI = {
     "macro_rw": macro_rw_stimulus,
     "read_access": read_access_stimulus,
@@ -349,6 +372,7 @@ def outputs(names=NAMES):
     """Every file this module writes, path relative to the project root -> text."""
     out = {f"tests/cases/{n}_stimulus.inc": fn() for n, fn in STIMULI.items()}
     out["tests/cases/standby_state.inc"] = standby_state(names)
+    out["tests/cases/bank_rw_state.inc"] = bank_state(names)
     return out
 
 

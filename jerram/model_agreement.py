@@ -186,9 +186,10 @@ def model_access(workdir, p):
 
 # transistors
 
-def state_lines(word, drawn):
+def state_lines(word, drawn, column_drawn=False):
     """.ic lines: row 15 holds word, the other rows and the output latches its complement."""
     sep = "_" if drawn else "."
+    latch = "xcol{}.xsense_" if column_drawn else "xcol{}.xsense."
     lines = [f"* stored state for model_core_read, written by jerram/model_agreement.py",
              f".csparam word_read = {word}"]
     for row in range(16):
@@ -201,14 +202,18 @@ def state_lines(word, drawn):
     for col in range(16):
         bit = ((word ^ 0xFFFF) >> col) & 1
         q, qb = ("{vdd}", "0") if bit else ("0", "{vdd}")
-        lines.append(f".ic v(xcore.xsense{col}.q)={q} v(xcore.xsense{col}.qb)={qb}")
-    lines.append(".ic v(xcore.xrep.xdet.q)=0 v(xcore.xrep.xdet.qb)={vdd}")
+        node = "xcore." + latch.format(col)
+        lines.append(f".ic v({node}q)={q} v({node}qb)={qb}")
+    node = "xcore.xrep." + latch.format("")
+    lines.append(f".ic v({node}q)=0 v({node}qb)={{vdd}}")
     return "\n".join(lines) + "\n"
 
 
 def core_access(workdir, v_trip, cpu):
-    drawn = "xc_r0_c0_q" in Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    (workdir / "model_core_state.inc").write_text(state_lines(WORD, drawn))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    drawn = "xc_r0_c0_q" in netlist
+    column_drawn = "xsense_q" in netlist
+    (workdir / "model_core_state.inc").write_text(state_lines(WORD, drawn, column_drawn))
     deck = write_deck("model_core_read", workdir, {"v_trip": v_trip})
     found = run_ngspice(deck, workdir, ["t_access", "t_clk_rwl", "t_rep", "t_det",
                                         "t_done_sae", "t_sae_dout"], cpu)

@@ -46,9 +46,13 @@ def test_state_sets_every_cell_and_latch():
     assert text.count(".ic v(xcore.xarray.xc_r") == 256
     assert ".ic v(xcore.xarray.xc_r15_c2_q)={vdd}" in text
     assert ".ic v(xcore.xarray.xc_r14_c2_q)=0" in text
-    assert ".ic v(xcore.xsense2.q)=0" in text
-    assert ".ic v(xcore.xsense0.q)={vdd}" in text
+    assert ".ic v(xcore.xcol2.xsense.q)=0" in text
+    assert ".ic v(xcore.xcol0.xsense.q)={vdd}" in text
+    assert ".ic v(xcore.xrep.xcol.xsense.q)=0" in text
     assert "xc_r0_c0.q" in ma.state_lines(0x5A3C, drawn=False)
+    drawn = ma.state_lines(0x5A3C, drawn=True, column_drawn=True)
+    assert ".ic v(xcore.xcol2.xsense_q)=0" in drawn
+    assert ".ic v(xcore.xrep.xcol.xsense_q)=0" in drawn
 
 
 # model in Icarus
