@@ -60,13 +60,4 @@ xrwl2 RCLK pre_lo2 pre_hi0 RWL2 VDD VSS jerram_wldrv
 xrwl1 RCLK pre_lo1 pre_hi0 RWL1 VDD VSS jerram_wldrv
 xrwl0 RCLK pre_lo0 pre_hi0 RWL0 VDD VSS jerram_wldrv
 
-* wire loads: the pre lines, 16 rows x 3.28 um along the decoder
-cw_pre_lo0 pre_lo0 VSS 10.5f
-cw_pre_lo1 pre_lo1 VSS 10.5f
-cw_pre_lo2 pre_lo2 VSS 10.5f
-cw_pre_lo3 pre_lo3 VSS 10.5f
-cw_pre_hi0 pre_hi0 VSS 10.5f
-cw_pre_hi1 pre_hi1 VSS 10.5f
-cw_pre_hi2 pre_hi2 VSS 10.5f
-cw_pre_hi3 pre_hi3 VSS 10.5f
 .ends jerram_rowdec
