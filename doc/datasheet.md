@@ -229,3 +229,16 @@ the macro's area is not known yet. The self-test controller is placed and routed
 140 um by 140 um die by the stock flow.
 
 ![the array's corner by the replica column](jerram_array.png)
+
+The row decoder is drawn too (`layout/jerram_rowdec.py`): 23.2 um wide and 63.9 um high,
+1,478 um2. It is placed left of the array in the array's own frame, its wordlines ending at
+x = 0 where the array's start. Each array row holds its WWL and RWL drivers side by side,
+and the address inverters and both predecoders sit in three rows below row 0, on a 3.6 um
+pitch. The wordlines cross the array's supply buses on Metal3 and drop to Metal2 0.45 um
+short of the array. The decoder's VSS rails meet the array's, while its VDD rails stop short
+of the array so that the decoder keeps its own supply. With each wordline loaded as the
+drawn array loads it, the far-end rise (10-90%) of row 15 is 205 ps (WWL) and 179 ps (RWL)
+at ss 1.08 V -40 C, and 173 ps and 151 ps at tt (`rowdec_select`, extracted decoder, wire
+resistance estimated at 0.5 ohm/um).
+
+![the decoder's address inverters, predecoders and first rows](jerram_rowdec.png)
