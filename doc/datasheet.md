@@ -238,7 +238,7 @@ pitch. The wordlines cross the array's supply buses on Metal3 and drop to Metal2
 short of the array. The decoder's VSS rails meet the array's, while its VDD rails stop short
 of the array so that the decoder keeps its own supply. With each wordline loaded as the
 drawn array loads it, the far-end rise (10-90%) of row 15 is 205 ps (WWL) and 179 ps (RWL)
-at ss 1.08 V -40 C, and 173 ps and 151 ps at tt (`rowdec_select`, extracted decoder, wire
-resistance estimated at 0.5 ohm/um).
+at ss 1.08 V -40 C, 223 ps and 199 ps at fs 1.08 V 85 C (the slowest corner), and 173 ps and
+151 ps at tt (`rowdec_select`, extracted decoder, wire resistance estimated at 0.5 ohm/um).
 
 ![the decoder's address inverters, predecoders and first rows](jerram_rowdec.png)
