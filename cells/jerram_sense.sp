@@ -29,6 +29,4 @@ xmn_fb_d fb_n qb    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p p
 * --- DOUT buffer: 20 fF + pin ------------------------------------------------------------
 xmp_out  DOUT qb VDD VDD sg13_lv_pmos w=1.8u  l=0.20u ad=0.612p as=0.612p pd=4.28u ps=4.28u ; DOUT rise into 22 fF; L0.2 for leakage with DOUT = 0
 xmn_out  DOUT qb VSS VSS sg13_lv_nmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u ; DOUT fall into 22 fF
-* --- estimated wire loads (drop when drawn) ----------------------------------------------
-cw_so    SO VSS 0.8f   ; SO from the sense inverter to the keeper gate in jerram_pre: ~4 um of Metal2 at 0.2 fF/um
 .ends jerram_sense
