@@ -3,16 +3,17 @@
 #                (one run on one core, about 30 CPU-minutes, its progress every minute)
 #   make check   the product code's tests, then every sign-off configuration in signoff/
 #                side by side (logs in build/signoff-logs/, printed when all have ended)
-#   make layout  draw jerram_array (build/layout/jerram_array.gds) and check the kit's LU.b
-#                and wide-metal spacing rules on it with jerram/layout_rules.py
+#   make layout  draw jerram_array and jerram_column (build/layout/) and check the kit's LU.b
+#                and wide-metal spacing rules on them with jerram/layout_rules.py
 #   make cells   regenerate cells/jerram_array.sp from jerram/array_netlist.py
 #   make benches regenerate the bench stimulus in tests/cases/ from jerram/benchgen.py
 #                and jerram/array_stimulus.py
 #   make nodesets  regenerate the .nodeset guesses in tests/cases/ from one typical-corner run
 #                of each bench that includes one (jerram/nodeset.py); CI does not run it, as it
 #                needs the ngspice runs
-#   make plots   doc/jerram_array.png from the drawn array; doc/figures.md and the datasheet's
-#                plots from the last whole signoff run (BUILD=build/signoff/jerram)
+#   make plots   doc/jerram_array.png and doc/jerram_column.png from the drawn blocks;
+#                doc/figures.md and the datasheet's plots from the last whole signoff run
+#                (BUILD=build/signoff/jerram)
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
 #                its routed netlist as SPICE for the standby bench
 #   make test-mode  jerram_macro (the routed controller with jerram_core) in ngspice at ss and ff, a stuck
@@ -28,6 +29,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: demo check test signoff layout bist-flow test-mode cells benches nodesets plots sweep-phase clean
 
 GDS := build/layout/jerram_array.gds
+COLUMN_GDS := build/layout/jerram_column.gds
 
 demo: layout
 	$(PYTHON) -m jerram.demo
@@ -63,6 +65,8 @@ check: test signoff
 layout:
 	$(PYTHON) layout/jerram_array.py $(GDS)
 	$(PYTHON) -m jerram.layout_rules $(GDS) --top jerram_array
+	$(PYTHON) layout/jerram_column.py $(COLUMN_GDS)
+	$(PYTHON) -m jerram.layout_rules $(COLUMN_GDS) --top jerram_column
 
 cells:
 	$(PYTHON) -m jerram.array_netlist
@@ -83,6 +87,7 @@ bist-flow:
 
 plots: layout
 	$(PYTHON) layout/plot.py $(GDS) doc/jerram_array.png
+	$(PYTHON) layout/plot.py $(COLUMN_GDS) doc/jerram_column.png
 	$(PYTHON) -m jerram.datasheet $(BUILD)
 
 test-mode: layout bist-flow

@@ -1,6 +1,6 @@
-"""Renders doc/jerram_array.png: the array's corner by the replica column, from the drawn GDS.
+"""Renders a drawn block's PNG for the datasheet from its GDS, in the block's own window.
 
-Run from the project root, after layout/jerram_array.py:
+Run from the project root, after the block's layout script:
   python3 layout/plot.py build/layout/jerram_array.gds doc/jerram_array.png
 with a Python that has the klayout module ($PYTHON_EXE).
 """
@@ -14,22 +14,27 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
                                 "tech", "sg13g2.lyp")
 
-# two data cells and the replica cell, bottom four rows (um)
-WINDOW = db.DBox(96.2, -0.6, 118.0, 13.5)
-SIZE = (1000, 650)
+# window (um) and image size (pixels) by top cell
+VIEWS = {
+    # two data cells and the replica cell, bottom four rows
+    "jerram_array": (db.DBox(96.2, -0.6, 118.0, 13.5), (1000, 650)),
+    # the whole column, the array's bottom rail at the top
+    "jerram_column": (db.DBox(-0.4, -20.7, 7.3, 0.5), (400, 1100)),
+}
 
 
 def main(argv):
     gds, target = argv[1], argv[2]
     view = lay.LayoutView()
-    view.load_layout(gds, True)
+    index = view.load_layout(gds, True)
+    window, size = VIEWS[view.cellview(index).cell.name]
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_box(WINDOW)
-    view.save_image(target, *SIZE)
+    view.zoom_box(window)
+    view.save_image(target, *size)
     print(f"{target}: {os.path.getsize(target) // 1024} kB")
     return 0
 
