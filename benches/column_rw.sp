@@ -3,6 +3,9 @@
 .csparam vdd_c = {vdd}
 
 * a cell holding a value
+* The cells are the column's load, not under test: their schematic, with the drawn
+* array's wire lumped on each line.
+.include $ROOT/cells/jerram_cell.sp
 .subckt stored WWL RWL WBL WBLB RBL VDD VSS value=0
 xcell WWL RWL WBL WBLB RBL VDD VSS jerram_cell
 .ic v(xcell.q)={value * vdd} v(xcell.qb)={(1 - value) * vdd}
@@ -10,8 +13,8 @@ xcell WWL RWL WBL WBLB RBL VDD VSS jerram_cell
 
 * one column with its 16 cells
 * Row 15 is the far cell, written and read; rows 0 to 14 keep their wordlines low and
-* hold the background given by the cell type. The drawn array's extracted wire per line
-* is lumped, as its Metal3 resistance is negligible.
+* hold the background value. The drawn array's extracted wire per line is lumped, as its
+* Metal3 resistance is negligible.
 .subckt column_bench PRE_B WE SAE D WWL RWL DOUT VDD VSS background=0
 xcolumn PRE_B WE SAE D wbl wblb rbl so DOUT VDD VSS jerram_column
 xfar WWL RWL wbl wblb rbl VDD VSS stored value=1
