@@ -224,8 +224,29 @@ for a precharge before the first write; holding them low would save nothing
 ## Area
 
 The 16 x 16 array with its replica column is drawn (`layout/jerram_array.py`): 120.0 um by
-52.8 um, 6,341 um2, on a cell pitch of 6.9 um by 3.28 um. The periphery is not drawn, so
-the macro's area is not known yet. The self-test controller is placed and routed on a
-140 um by 140 um die by the stock flow.
+52.8 um, 6,341 um2, on a cell pitch of 6.9 um by 3.28 um. The self-test controller is placed
+and routed on a 140 um by 140 um die by the stock flow.
+
+One data column's periphery is drawn as well (`layout/jerram_column.py`): 6.9 um by 20.5 um,
+142 um2, placed 16 times directly below the array, so the bitlines continue straight down on
+Metal3. From the array edge down it holds the write driver, the precharge devices, the keeper
+and sense inverter, the output latch's input and its SAE inverter, and the latch feedback
+with the DOUT buffer. PRE_B, WE and SAE cross it on Metal2 and join in the next column; D and
+DOUT leave at the bottom edge on Metal3. The rest of the periphery is not drawn, so the
+macro's area is not known yet.
+
+| column wiring, extracted, one column | capacitance |
+|---|---|
+| RBL (array edge to the sense gates) | 2.5 fF |
+| SO | 1.7 fF |
+| PRE_B, WE, SAE | 2.1, 2.3, 3.1 fF |
+| all nets | 26.2 fF |
+
+These are Magic's capacitance-only extraction summed per net (`signoff run
+signoff/jerram_column.toml`). The column alone writes and reads its far cell back to DOUT
+with no error at every corner (`column_rw`, extracted column, schematic cells with the drawn
+array's bitline capacitance).
 
 ![the array's corner by the replica column](jerram_array.png)
+
+![one data column's periphery, the array's edge at the top](jerram_column.png)
