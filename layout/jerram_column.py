@@ -26,6 +26,7 @@ VSS_BOTTOM = -20.2
 # vertical Metal3 tracks below the bitlines
 D_TRACK = 3.2
 VSS_TRACK = 5.3
+VSS_TRACK_TOP = 4.78       # clear of RBL down to the sense row
 VDD_TRACK = 6.7
 
 # Metal3 jumpers from the latch row to the output row
@@ -170,11 +171,18 @@ def draw_column(layout):
 
     # supply tracks
     c.box(METAL1, VSS_TRACK - 0.08, -0.9, VSS_TRACK + 0.08, 0)
-    c.stack(VSS_TRACK, -0.7)
-    c.box(METAL2, VSS_TRACK - 0.2, -0.88, VSS_TRACK + 0.2, -0.52)   # 0.144 um2 Metal2 area
-    for y in [VSS_MIDDLE, VSS_BOTTOM]:
-        c.stack(VSS_TRACK, y)
-    c.m3v(VSS_TRACK, -0.7, VSS_BOTTOM)
+    c.via1(VSS_TRACK, -0.7, m2_pad=False)
+    c.box(METAL1, VSS_TRACK - 0.145, -0.86, VSS_TRACK + 0.145, -0.54)
+    c.m2h(-0.7, VSS_TRACK_TOP, VSS_TRACK)
+    c.v2(VSS_TRACK_TOP, -0.7)
+    c.m3v(VSS_TRACK_TOP, -0.7, VSS_MIDDLE)
+    for x in [VSS_TRACK_TOP, VSS_TRACK]:
+        c.via1(x, VSS_MIDDLE, m2_pad=False)
+        c.v2(x, VSS_MIDDLE)
+    c.box(METAL1, VSS_TRACK_TOP - 0.145, VSS_MIDDLE - 0.105, VSS_TRACK + 0.145, VSS_MIDDLE + 0.105)
+    c.box(METAL2, VSS_TRACK_TOP - 0.2, VSS_MIDDLE - 0.18, VSS_TRACK + 0.2, VSS_MIDDLE + 0.18)
+    c.stack(VSS_TRACK, VSS_BOTTOM)
+    c.m3v(VSS_TRACK, VSS_MIDDLE, VSS_BOTTOM)
     for y in [VDD_TOP, VDD_BOTTOM]:
         c.stack(VDD_TRACK, y)
     c.m3v(VDD_TRACK, VDD_TOP, VDD_BOTTOM)

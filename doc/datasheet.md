@@ -237,7 +237,7 @@ macro's area is not known yet.
 
 | column wiring, extracted, one column | capacitance |
 |---|---|
-| RBL (array edge to the sense gates) | 2.5 fF |
+| RBL (array edge to the sense gates) | 2.1 fF |
 | SO | 1.7 fF |
 | PRE_B, WE, SAE | 2.1, 2.3, 3.1 fF |
 | all nets | 26.2 fF |
