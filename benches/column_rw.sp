@@ -44,19 +44,16 @@ vsup vdd_s 0 dc {vdd}
 rsup vdd_s vdd 2
 
 * control: 20 ns cycles, read in even cycles, write in odd ones (0, 1, 0, 1)
-* PRE_B, WE and SAE also load 15 more columns: 3.6, 3.8 and 4.0 fF each of
-* extracted wire and gates.
 vpre_b pre_b_s 0 pulse(0 {vdd} 0.2n 100p 100p 5.2n 20n)
 vwe    we_s    0 pulse(0 {vdd} 20.5n 100p 100p 3.9n 40n)
 vsae   sae_s   0 pulse(0 {vdd} 3.0n 100p 100p 0.9n 40n)
 vd     d_s     0 pulse(0 {vdd} 50n 100p 100p 39.9n 80n)
 vwwl   wwl_s   0 pulse(0 {vdd} 20.8n 100p 100p 2.4n 40n)
 vrwl   rwl_s   0 pulse(0 {vdd} 0.8n 100p 100p 3.5n 40n)
-cpre_b pre_b_s 0 54f
-cwe    we_s    0 57f
-csae   sae_s   0 60f
 
 * the far cell's neighbours leak against each read: all 0 in one copy, all 1 in the other
+* PRE_B, WE and SAE also load 15 more columns: 3.6, 3.8 and 4.0 fF each of extracted
+* wire and gates.
 rpre_b0 pre_b_s pre_b0 {r_drv}
 rwe0    we_s    we0    {r_drv}
 rsae0   sae_s   sae0   {r_drv}
@@ -64,6 +61,9 @@ rd0     d_s     d0     {r_drv}
 rwwl0   wwl_s   wwl0   {r_drv}
 rrwl0   rwl_s   rwl0   {r_drv}
 xbench0 pre_b0 we0 sae0 d0 wwl0 rwl0 dout0 vdd 0 column_bench background=0
+cpre_b0 pre_b0 0 54f
+cwe0    we0    0 57f
+csae0   sae0   0 60f
 rpre_b1 pre_b_s pre_b1 {r_drv}
 rwe1    we_s    we1    {r_drv}
 rsae1   sae_s   sae1   {r_drv}
@@ -71,6 +71,9 @@ rd1     d_s     d1     {r_drv}
 rwwl1   wwl_s   wwl1   {r_drv}
 rrwl1   rwl_s   rwl1   {r_drv}
 xbench1 pre_b1 we1 sae1 d1 wwl1 rwl1 dout1 vdd 0 column_bench background=1
+cpre_b1 pre_b1 0 54f
+cwe1    we1    0 57f
+csae1   sae1   0 60f
 
 .save v(dout0) v(dout1)
 .control
