@@ -3,16 +3,18 @@
 #                (one run on one core, about 30 CPU-minutes, its progress every minute)
 #   make check   the product code's tests, then every sign-off configuration in signoff/
 #                side by side (logs in build/signoff-logs/, printed when all have ended)
-#   make layout  draw jerram_array and jerram_rowdec (build/layout/) and check the kit's LU.b
-#                and wide-metal spacing rules on them with jerram/layout_rules.py
+#   make layout  draw jerram_array, jerram_rowdec, jerram_column and jerram_bank, which places
+#                them (build/layout/), and check the kit's LU.b and wide-metal spacing rules
+#                on each with jerram/layout_rules.py
 #   make cells   regenerate cells/jerram_array.sp from jerram/array_netlist.py
 #   make benches regenerate the bench stimulus in tests/cases/ from jerram/benchgen.py
 #                and jerram/array_stimulus.py
 #   make nodesets  regenerate the .nodeset guesses in tests/cases/ from one typical-corner run
 #                of each bench that includes one (jerram/nodeset.py); CI does not run it, as it
 #                needs the ngspice runs
-#   make plots   doc/jerram_array.png and doc/jerram_rowdec.png from the drawn blocks; doc/figures.md and the datasheet's
-#                plots from the last whole signoff run (BUILD=build/signoff/jerram)
+#   make plots   doc/jerram_array.png, doc/jerram_rowdec.png and doc/jerram_column.png from the
+#                drawn blocks; doc/figures.md and the datasheet's plots from the last whole
+#                signoff run (BUILD=build/signoff/jerram)
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
 #                its routed netlist as SPICE for the standby bench
 #   make test-mode  jerram_macro (the routed controller with jerram_core) in ngspice at ss and ff, a stuck
@@ -29,6 +31,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 GDS := build/layout/jerram_array.gds
 ROWDEC_GDS := build/layout/jerram_rowdec.gds
+COLUMN_GDS := build/layout/jerram_column.gds
+BANK_GDS := build/layout/jerram_bank.gds
 
 demo: layout
 	$(PYTHON) -m jerram.demo
@@ -66,6 +70,10 @@ layout:
 	$(PYTHON) -m jerram.layout_rules $(GDS) --top jerram_array
 	$(PYTHON) layout/jerram_rowdec.py $(ROWDEC_GDS)
 	$(PYTHON) -m jerram.layout_rules $(ROWDEC_GDS) --top jerram_rowdec
+	$(PYTHON) layout/jerram_column.py $(COLUMN_GDS)
+	$(PYTHON) -m jerram.layout_rules $(COLUMN_GDS) --top jerram_column
+	$(PYTHON) layout/jerram_bank.py $(BANK_GDS)
+	$(PYTHON) -m jerram.layout_rules $(BANK_GDS) --top jerram_bank
 
 cells:
 	$(PYTHON) -m jerram.array_netlist
@@ -87,6 +95,7 @@ bist-flow:
 plots: layout
 	$(PYTHON) layout/plot.py $(GDS) doc/jerram_array.png
 	$(PYTHON) layout/plot.py $(ROWDEC_GDS) doc/jerram_rowdec.png
+	$(PYTHON) layout/plot.py $(COLUMN_GDS) doc/jerram_column.png
 	$(PYTHON) -m jerram.datasheet $(BUILD)
 
 test-mode: layout bist-flow

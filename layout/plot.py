@@ -20,6 +20,10 @@ VIEWS = {
     "jerram_array": (db.DBox(96.2, -0.6, 118.0, 13.5), (1000, 650)),
     # address inverters, both predecoder rows and the first three rows of drivers
     "jerram_rowdec": (db.DBox(-23.4, -11.4, 0.4, 10.0), (900, 810)),
+    # the whole column, the array's bottom rail at the top
+    "jerram_column": (db.DBox(-0.4, -20.7, 7.3, 0.5), (400, 1100)),
+    # the bank's corner: decoder foot, the first columns and the array's bottom rows
+    "jerram_bank": (db.DBox(-23.6, -21.0, 21.0, 14.0), (1000, 785)),
 }
 
 
