@@ -46,7 +46,7 @@ xrep rclk pre_b rwl_rep rbl_rep done vdd 0 jerram_replica
 cpre_cols pre_b 0 16f
 csae_cols sae 0 14.4f
 
-.ic v(rbl_rep)={vdd} v(xrep.xcol.xsense.q)=0 v(xrep.xcol.xsense.qb)={vdd}
+.ic v(rbl_rep)={vdd} v(xrep.xcol.xsense_q)=0 v(xrep.xcol.xsense_qb)={vdd}
 .save v(clk) v(rwl15) v(rwl_rep) v(rbl_rep) v(done) v(sae)
 .control
 set num_threads=1

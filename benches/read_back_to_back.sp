@@ -7,7 +7,7 @@
 vclk clk_s 0 pwl(0 0 1.0n 0 1.1n {vdd} 9.0n {vdd} 9.1n 0 17.0n 0 17.1n {vdd})
 
 .save v(clk) v(pre_b) v(rbl_rep) v(rbl15) v(rwl15_16) v(done) v(sae) v(dout14) v(dout15)
-.save v(xcol14.xsense.so_bb) v(xcol15.xsense.so_bb)
+.save v(xcol14.xsense_so_bb) v(xcol15.xsense_so_bb)
 .control
 set num_threads=1
 tran 10p 22n 0 50p
@@ -27,17 +27,17 @@ meas tran rbl15_at_clk2 find v(rbl15) at=$&t_clk2
 
 * crossings of each read: every one must be found
 meas tran t_rwl1 when v(rwl15_16)=$&vmid rise=1
-meas tran t_data1 when v(xcol15.xsense.so_bb)=$&vmid rise=1
+meas tran t_data1 when v(xcol15.xsense_so_bb)=$&vmid rise=1
 meas tran t_done1 when v(done)=$&vmid rise=1
 meas tran t_sae_fall1 when v(sae)=$&vmid fall=1
 meas tran t_rwl2 when v(rwl15_16)=$&vmid rise=2
-meas tran t_data2 when v(xcol15.xsense.so_bb)=$&vmid rise=2
+meas tran t_data2 when v(xcol15.xsense_so_bb)=$&vmid rise=2
 meas tran t_done2 when v(done)=$&vmid rise=2
 meas tran t_sae_fall2 when v(sae)=$&vmid fall=2
 
 * read data: column 15 reads 0, column 14 holds 1, after each read
-meas tran hold_peak1 max v(xcol14.xsense.so_bb) from=1n to=$&t_sae_fall1
-meas tran hold_peak2 max v(xcol14.xsense.so_bb) from=$&t_clk2 to=$&t_sae_fall2
+meas tran hold_peak1 max v(xcol14.xsense_so_bb) from=1n to=$&t_sae_fall1
+meas tran hold_peak2 max v(xcol14.xsense_so_bb) from=$&t_clk2 to=$&t_sae_fall2
 meas tran dout15_end1 find v(dout15) at=16.9n
 meas tran dout14_end1 find v(dout14) at=16.9n
 meas tran dout15_end2 find v(dout15) at=21.9n

@@ -231,10 +231,11 @@ crbl10 rbl10 0 15.7f
 crbl11 rbl11 0 15.7f
 crbl12 rbl12 0 15.7f
 crbl13 rbl13 0 15.7f
-cpre_cols pre_b 0 14f   ; 14 columns x 3 precharge gates
-csae_cols sae 0 13f     ; 14 latch enables, 0.9 fF each
+cpre_cols pre_b 0 50f   ; 14 more columns at 3.6 fF each: the drawn column's PRE_B run and its 3 gates
+csae_cols sae 0 56f     ; 14 more columns at 4.0 fF each: SAE's run and the latch enable
+crclk_run rclk 0 19.8f  ; RCLK along the drawn decoder (extracted)
 
 * stored states
 .ic v(rbl0)={vdd} v(rbl1)={vdd} v(rbl2)={vdd} v(rbl3)={vdd} v(rbl4)={vdd} v(rbl5)={vdd} v(rbl6)={vdd}
 .ic v(rbl7)={vdd} v(rbl8)={vdd} v(rbl9)={vdd} v(rbl10)={vdd} v(rbl11)={vdd} v(rbl12)={vdd} v(rbl13)={vdd}
-.ic v(xcol14.xsense.q)=0 v(xcol14.xsense.qb)={vdd} v(xcol15.xsense.q)={vdd} v(xcol15.xsense.qb)=0 v(xrep.xcol.xsense.q)=0 v(xrep.xcol.xsense.qb)={vdd}
+.ic v(xcol14.xsense_q)=0 v(xcol14.xsense_qb)={vdd} v(xcol15.xsense_q)={vdd} v(xcol15.xsense_qb)=0 v(xrep.xcol.xsense_q)=0 v(xrep.xcol.xsense_qb)={vdd}

@@ -136,6 +136,10 @@ xcol13 pre_b we sae dl13 wbl13 wblb13 rbl13 so13 dout13 vdd 0 jerram_column
 xcol14 pre_b we sae dl14 wbl14 wblb14 rbl14 so14 dout14 vdd 0 jerram_column
 xcol15 pre_b we sae dl15 wbl15 wblb15 rbl15 so15 dout15 vdd 0 jerram_column
 
+* control lines beyond the slice
+cwclk_run wclk 0 20.1f  ; WCLK along the drawn decoder (extracted)
+cpre_rep pre_b 0 5f     ; the replica's column and its 0.9 um precharge gate
+
 * wires: each line's capacitance from the drawn array's extraction, spread over its cells;
 * resistance estimated at 0.5 ohm/um (the extraction is capacitance only)
 * row 15 wordline: 17 segments of 6.9 um from the driver
