@@ -122,14 +122,14 @@ xd_s2 dly_s1 dly_s2 VDD VSS jerram_dly
 xd_s3 dly_s2 dly_s3 VDD VSS jerram_dly
 xd_s4 dly_s3 dly_s4 VDD VSS jerram_dly
 xd_s5 dly_s4 done_db VDD VSS jerram_dly
-xmp_saea sae_n DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; DONE and read and not DONE-delayed
-xmp_saeb sae_n rd VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmp_saec sae_n done_db VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xmn_saea sae_n DONE sae_m1 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.306p as=0.171p pd=2.48u ps=1.28u
-xmn_saeb sae_m1 rd sae_m2 VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p as=0.306p pd=1.28u ps=2.48u
-xmn_saec sae_m2 done_db VSS VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.171p as=0.306p pd=1.28u ps=2.48u
-xmp_sae SAE sae_n VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; 16 output latches (2 gates each) and 110 um of wire
-xmn_sae SAE sae_n VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xmp_saea sae_n DONE VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; DONE and read and not DONE-delayed; drives the SAE buffer's 7 um of gate
+xmp_saeb sae_n rd VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmp_saec sae_n done_db VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xmn_saea sae_n DONE sae_m1 VSS sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.342p pd=4.28u ps=2.18u
+xmn_saeb sae_m1 rd sae_m2 VSS sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.342p pd=2.18u ps=2.18u
+xmn_saec sae_m2 done_db VSS VSS sg13_lv_nmos w=1.8u l=0.13u ad=0.342p as=0.612p pd=2.18u ps=4.28u
+xmp_sae SAE sae_n VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2 ad=0.912p as=1.632p pd=5.56u ps=10.48u ; about 70 fF: the drawn columns' SAE runs and latch gates; full swing within the fixed pulse
+xmn_sae SAE sae_n VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.32u ; ends the pulse: the latch closes on this edge
 xmp_dd1 done_d1 done_db VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; after SAE falls: END waits 3 more stages
 xmn_dd1 done_d1 done_db VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xmp_dd2 done_d2n done_d1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min size
