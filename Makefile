@@ -12,8 +12,8 @@
 #   make nodesets  regenerate the .nodeset guesses in tests/cases/ from one typical-corner run
 #                of each bench that includes one (jerram/nodeset.py); CI does not run it, as it
 #                needs the ngspice runs
-#   make plots   doc/jerram_array.png, doc/jerram_rowdec.png and doc/jerram_column.png from the
-#                drawn blocks; doc/figures.md and the datasheet's plots from the last whole
+#   make plots   doc/jerram_array.png, doc/jerram_rowdec.png, doc/jerram_column.png and
+#                doc/jerram_bank.png from the drawn blocks; doc/figures.md and the datasheet's plots from the last whole
 #                signoff run (BUILD=build/signoff/jerram)
 #   make bist-flow  the self-test controller through the stock OpenROAD flow (build/flow/),
 #                its routed netlist as SPICE for the standby bench
@@ -96,6 +96,7 @@ plots: layout
 	$(PYTHON) layout/plot.py $(GDS) doc/jerram_array.png
 	$(PYTHON) layout/plot.py $(ROWDEC_GDS) doc/jerram_rowdec.png
 	$(PYTHON) layout/plot.py $(COLUMN_GDS) doc/jerram_column.png
+	$(PYTHON) layout/plot.py $(BANK_GDS) doc/jerram_bank.png
 	$(PYTHON) -m jerram.datasheet $(BUILD)
 
 test-mode: layout bist-flow

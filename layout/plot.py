@@ -23,7 +23,7 @@ VIEWS = {
     # the whole column, the array's bottom rail at the top
     "jerram_column": (db.DBox(-0.4, -20.7, 7.3, 0.5), (400, 1100)),
     # the bank's corner: decoder foot, the first columns and the array's bottom rows
-    "jerram_bank": (db.DBox(-23.6, -21.0, 21.0, 14.0), (1000, 785)),
+    "jerram_bank": (db.DBox(-23.6, -21.0, 21.0, 14.0), (800, 628)),
 }
 
 
