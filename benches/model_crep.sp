@@ -32,8 +32,7 @@ xrep vdd vdd rwl_drv rbl_rep done vdd 0 jerram_replica
 vm_rep rbl_s rbl_rep 0
 
 * data column 15 with its periphery, forced alike, for the data path check
-xpre15 vdd rbl_data vdd vdd so15 vdd 0 jerram_pre
-xsense15 rbl_data 0 so15 dout15 vdd 0 jerram_sense
+xcol15 vdd 0 0 vdd vdd vdd rbl_data so15 dout15 vdd 0 jerram_column
 vm_data rbl_s rbl_data 0
 
 .save i(vm_rep) i(vm_data)

@@ -41,10 +41,10 @@ xarray wwl15 wwl14 wwl13 wwl12 wwl11 wwl10 wwl9 wwl8 wwl7 wwl6 wwl5 wwl4 wwl3 ww
 xrep rclk pre_b rwl_rep rbl_rep done vdd 0 jerram_replica
 
 * column periphery loads on PRE_B and SAE
-* Each of the 16 data columns' precharge (three 0.3 um gates, ~1 fF) and output latch
-* enable (~0.9 fF) is lumped here, so the control drives its real loads.
-cpre_cols pre_b 0 16f
-csae_cols sae 0 14.4f
+* Each of the 16 drawn data columns' PRE_B run and precharge gates (3.6 fF) and SAE run and
+* latch enable (4.0 fF, extracted) is lumped here, so the control drives its real loads.
+cpre_cols pre_b 0 57.6f
+csae_cols sae 0 64f
 
 .ic v(rbl_rep)={vdd} v(xrep.xcol.xsense_q)=0 v(xrep.xcol.xsense_qb)={vdd}
 .save v(clk) v(rwl15) v(rwl_rep) v(rbl_rep) v(done) v(sae)

@@ -9,13 +9,14 @@
 vsup vdd 0 dc {vdd}
 vsae sae 0 pwl(0 0 1n 0 {1n + 1.25 * t_sae_edge} {vdd})
 
-* two columns: read bitline settled low (a 0 read) and held high (a 1 read)
-xsense0 0 sae so0 dout0 vdd 0 jerram_sense
-xsense1 vdd sae so1 dout1 vdd 0 jerram_sense
+* two drawn columns, precharge and write driver off: read bitline settled low (a 0 read)
+* and held high (a 1 read)
+xcol0 vdd 0 sae 0 vdd vdd 0 so0 dout0 vdd 0 jerram_column
+xcol1 vdd 0 sae 0 vdd vdd vdd so1 dout1 vdd 0 jerram_column
 cdout0 dout0 0 20f
 cdout1 dout1 0 20f
 
-.ic v(xsense0.q)={vdd} v(xsense0.qb)=0 v(xsense1.q)=0 v(xsense1.qb)={vdd}
+.ic v(xcol0.xsense_q)={vdd} v(xcol0.xsense_qb)=0 v(xcol1.xsense_q)=0 v(xcol1.xsense_qb)={vdd}
 .save v(sae) v(dout0) v(dout1)
 .control
 set num_threads=1

@@ -178,6 +178,28 @@ costs a landing; *low* costs margin or time only.
        ``standby_array_share``.
      - ``standby`` with each block's share on jerram_macro: 2.677 uA at ff, the controller
        1.452 uA (extracted, clean-clone CI of commit d16167f).
+   * - R20
+     - The array's supply buses run up its left edge on Metal2 where the decoder's wordlines
+       arrive; a decoder bringing them in on Metal2 shorts all 32 to the supplies, and the
+       array and the decoder each pass DRC and LVS alone.
+     - high
+     - The drawn decoder (``layout/jerram_rowdec.py``) takes each wordline across the bus
+       strip on Metal3 and drops it by a via2 0.45 um short of the array, with no Metal2 of
+       its own over the buses; jerram_bank (``layout/jerram_bank.py``) places the array, the
+       decoder and the 16 drawn columns at their floorplan origins, with its own configuration.
+     - ``signoff run signoff/jerram_bank.toml``: DRC 0, LVS match (the bank with its three
+       supplies kept apart), bank_write_read 0 bit errors at tt (extracted bank); run again
+       in the CI run.
+   * - R21
+     - A drawn data column beside a schematic replica would break the copy the read margin
+       rests on: the data column's RBL and SO runs would not be on the detector.
+     - high
+     - jerram_replica places a jerram_column (write driver idle) as its precharge, keeper and
+       detector, and the slices place jerram_column, so both carry the drawn column's
+       extraction (SO 1.66 fF, RBL 2.11 fF a column).
+     - ``read_margin`` before and after (notes/read-margin-drawn-column.md): mean - 3 sigma
+       49.6% to 42.9% at sf -40 C and 46.0% to 40.4% at fs 85 C, 0 read errors (slice with
+       the extracted column, signoff sim, 2026-12-26); the CI run's figures in the README.
    * - R24
      - A switched controller rail would start its flops anywhere when TEST_EN rises.
      - high
