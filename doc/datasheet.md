@@ -223,17 +223,37 @@ for a precharge before the first write; holding them low would save nothing
 
 ## Area
 
-The 16 x 16 array with its replica column is drawn (`layout/jerram_array.py`): 120.0 um by
-52.8 um, 6,341 um2, on a cell pitch of 6.9 um by 3.28 um. The self-test controller is placed
-and routed on a 140 um by 140 um die by the stock flow.
+The array, the row decoder and the column periphery are drawn by short KLayout scripts from
+the kit's device cells, and placed together as jerram_bank (`layout/jerram_bank.py`):
 
-One data column's periphery is drawn as well (`layout/jerram_column.py`): 6.9 um by 20.5 um,
-142 um2, placed 16 times directly below the array, so the bitlines continue straight down on
-Metal3. From the array edge down it holds the write driver, the precharge devices, the keeper
-and sense inverter, the output latch's input and its SAE inverter, and the latch feedback
-with the DOUT buffer. PRE_B, WE and SAE cross it on Metal2 and join in the next column; D and
-DOUT leave at the bottom edge on Metal3. The rest of the periphery is not drawn, so the
-macro's area is not known yet.
+| block | size | area | drawn by |
+|---|---|---|---|
+| jerram_array, 16 x 16 cells and the replica column | 120.0 um x 52.8 um | 6,341 um2 | `layout/jerram_array.py` |
+| jerram_rowdec, 32 wordline drivers, predecoders, address inverters | 23.2 um x 63.9 um | 1,478 um2 | `layout/jerram_rowdec.py` |
+| jerram_column, one data column's periphery (16 placed) | 6.9 um x 20.5 um | 142 um2 | `layout/jerram_column.py` |
+| jerram_bank, the three placed together | 140.9 um x 73.0 um | 10,288 um2 | `layout/jerram_bank.py` |
+
+The cell pitch is 6.9 um by 3.28 um. The control, the test-mode mux, the replica's own
+periphery and the self-test controller are not placed with the bank yet, so the macro's
+area is not known. The self-test controller is placed and routed on a 140 um by 140 um die
+by the stock flow.
+
+The decoder sits left of the array in the array's own frame, its wordlines ending at x = 0
+where the array's start. Each array row holds its WWL and RWL drivers side by side, and the
+address inverters and both predecoders sit in three rows below row 0, on a 3.6 um pitch. The
+wordlines cross the array's supply buses on Metal3 and drop to Metal2 0.45 um short of the
+array. The decoder's VSS rails meet the array's, while its VDD rails stop short of the array
+so that the decoder keeps its own supply. With each wordline loaded as the drawn array loads
+it, the far-end rise (10-90%) of row 15 is 205 ps (WWL) and 179 ps (RWL) at ss 1.08 V -40 C,
+223 ps and 199 ps at fs 1.08 V 85 C (the slowest corner), and 173 ps and 151 ps at tt
+(`rowdec_select`, extracted decoder, wire resistance estimated at 0.5 ohm/um).
+
+The column is placed 16 times directly below the array, so the bitlines continue straight
+down on Metal3. From the array edge down it holds the write driver, the precharge devices,
+the keeper and sense inverter, the output latch's input and its SAE inverter, and the latch
+feedback with the DOUT buffer. PRE_B, WE and SAE cross it on Metal2 and join in the next
+column; D and DOUT leave at the bottom edge on Metal3. The replica's precharge, keeper and
+detector are one more jerram_column, so its detector carries the data columns' wiring.
 
 | column wiring, extracted, one column | capacitance |
 |---|---|
@@ -245,20 +265,12 @@ macro's area is not known yet.
 These are Magic's capacitance-only extraction summed per net (`signoff run
 signoff/jerram_column.toml`). The column alone writes and reads its far cell back to DOUT
 with no error at every corner (`column_rw`, extracted column, schematic cells with the drawn
-array's bitline capacitance).
+array's bitline capacitance), and the bank writes and reads back its farthest and nearest
+words (`bank_rw`, extracted bank, tt).
+
+![the bank's lower left corner: the decoder's foot, the first columns and the array's bottom rows](jerram_bank.png)
 
 ![the array's corner by the replica column](jerram_array.png)
-
-The row decoder is drawn too (`layout/jerram_rowdec.py`): 23.2 um wide and 63.9 um high,
-1,478 um2. It is placed left of the array in the array's own frame, its wordlines ending at
-x = 0 where the array's start. Each array row holds its WWL and RWL drivers side by side,
-and the address inverters and both predecoders sit in three rows below row 0, on a 3.6 um
-pitch. The wordlines cross the array's supply buses on Metal3 and drop to Metal2 0.45 um
-short of the array. The decoder's VSS rails meet the array's, while its VDD rails stop short
-of the array so that the decoder keeps its own supply. With each wordline loaded as the
-drawn array loads it, the far-end rise (10-90%) of row 15 is 205 ps (WWL) and 179 ps (RWL)
-at ss 1.08 V -40 C, 223 ps and 199 ps at fs 1.08 V 85 C (the slowest corner), and 173 ps and
-151 ps at tt (`rowdec_select`, extracted decoder, wire resistance estimated at 0.5 ohm/um).
 
 ![the decoder's address inverters, predecoders and first rows](jerram_rowdec.png)
 
