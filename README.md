@@ -37,10 +37,11 @@ the drawn blocks' extracted netlists.
 
 Every row of the specification and the project's own rows, with the figure of the
 project's last run. **Source** says what was simulated: *extracted* is the macro's
-hand-written schematic with the drawn array's capacitance-only extraction in place of the
-array (every macro bench), *schematic* is hand-written netlists with junction areas and
-estimated wire loads, *slice* is a schematic slice of the macro carrying the drawn array's
-extracted capacitance per line. The run: `.ci/run` on a clean clone of commit d16167f, 2026-12-26
+hand-written schematic with the capacitance-only extractions of the drawn array, row decoder
+and columns in place of theirs (every macro bench), *schematic* is hand-written netlists
+with junction areas and estimated wire loads, *slice* is a schematic slice of the macro that
+places the extracted drawn column and carries the drawn array's extracted capacitance per
+line. The run: `.ci/run` on a clean clone of commit d16167f, 2026-12-26
 (`signoff run` on every configuration, all corners, 30 fixed-seed mismatch samples where
 the row asks).
 

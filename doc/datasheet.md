@@ -6,9 +6,10 @@ kit's sg13_lv devices only. It runs from one supply of 1.08 to 1.32 V, from -40 
 in SystemVerilog for sg13g2_stdcell, can take over the array through a test port.
 
 Every figure below names its source: *extracted* is the macro's hand-written schematic
-with the drawn array's capacitance-only extraction in place of the array, *schematic* is
-the hand-written netlists with junction areas and estimated wire loads, *slice* is a
-schematic slice of the macro that carries the drawn array's extracted capacitance per line,
+with the capacitance-only extractions of the drawn array, row decoder and columns in place
+of theirs, *schematic* is the hand-written netlists with junction areas and estimated wire
+loads, *slice* is a schematic slice of the macro that places the extracted drawn column and
+carries the drawn array's extracted capacitance per line,
 and *model* is the timed SystemVerilog model. Unless a figure says otherwise it comes from
 the clean-clone CI run named in the README (`signoff run` on every configuration), and
 `figures.md` beside this file lists every row at every corner from that run.
