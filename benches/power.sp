@@ -2,6 +2,11 @@
 .csparam vdd_c = {vdd}
 .include $ROOT/cells/jerram_core.sp
 
+* Gear integration: behind its 2 ohm source the supply node carries the drawn blocks' supply
+* capacitance, and trapezoidal steps rang there until the step collapsed ("timestep too
+* small" at node vdd, power at tt and startup at ss, notes/supply-node-gear.md).
+.option method=gear
+
 * supply
 * The corner's VDD through 2 ohm, no disturbance; one node feeds the four supply pins,
 * each through its own 0 V source.

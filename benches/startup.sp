@@ -2,6 +2,11 @@
 .csparam vdd_c = {vdd}
 .include $ROOT/cells/jerram_core.sp
 
+* Gear integration: behind its 2 ohm source the supply node carries the drawn blocks' supply
+* capacitance, and trapezoidal steps rang there until the step collapsed ("timestep too
+* small" at node vdd, power at tt and startup at ss, notes/supply-node-gear.md).
+.option method=gear
+
 * supply
 * 0 to the corner's VDD in 1000 ns through 2 ohm, all four supply pins on one node.
 vsup vdd_s 0 pwl(0 0 1000n {vdd})

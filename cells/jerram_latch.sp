@@ -8,8 +8,8 @@ xmn_i2 QB CK_B n1  VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.0285p pd=0.5
 xmn_i1 n1 D    VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0285p as=0.051p pd=0.53u ps=0.98u  ; min size
 
 * output inverter
-xmp_o Q QB VDD VDD sg13_lv_pmos w=0.30u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; a few decoder or write-driver gates
-xmn_o Q QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u ; min size
+xmp_o Q QB VDD VDD sg13_lv_pmos w=1.20u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; the drawn decoder's address run and gates: the old row's pre lines must fall before RCLK
+xmn_o Q QB VSS VSS sg13_lv_nmos w=0.60u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; P/N 2:1
 
 * feedback clocked inverter
 xmp_f1 p2 Q    VDD VDD sg13_lv_pmos w=0.15u l=0.20u ad=0.051p as=0.0285p pd=0.98u ps=0.53u  ; weak, long P for leakage

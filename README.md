@@ -74,12 +74,17 @@ the row asks).
 | array_write_read (jerram_array alone): every word written and read on the drawn array | 0 bit errors | 0 | every corner | extracted | met |
 | jerram_array DRC, LVS | 0 errors, match | 0, match | | drawn | met |
 
-jerram_array measures 6,341 um2 (120.0 um x 52.8 um with its supply buses), on a cell
-pitch of 6.9 um x 3.28 um; its wires add 27.8 fF to a write wordline, 22.4 fF to a read
-wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
-(notes/array-extracted-capacitance.md). On the drawn array the far-row wordline rises
-(10-90%) in 219 ps (WWL) and 182 ps (RWL) at ss 85 C (`wl_edge`, extracted, run outside CI
-with `signoff sim`), over the 150 ps first-cut rule; the rows above hold with it. The read
+The drawn blocks' areas (signoff's figure of each layout): jerram_array 6,341 um2 (120.0 um
+x 52.8 um with its supply buses, on a cell pitch of 6.9 um x 3.28 um), jerram_rowdec 1,478
+um2 (23.2 um x 63.9 um, within its 25 um width), jerram_column 142 um2 (6.9 um x 20.5 um,
+placed 16 times, within its 30 um height), and jerram_bank, the three placed together at
+their floorplan origins, 10,288 um2 (140.9 um x 73.0 um); the control, the test-mode mux, the
+replica's periphery and the self-test controller are not placed with them yet.
+The array's wires add 27.8 fF to a write wordline, 22.4 fF to a read wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
+(notes/array-extracted-capacitance.md). The drawn decoder, driving each wordline as the drawn array loads it, raises
+the far end (10-90%) in 205 ps (WWL) and 179 ps (RWL) at ss -40 C and 223 and 199 ps at fs
+85 C (`rowdec_select`, extracted decoder, CI run), and the schematic decoder into the whole
+drawn array in 219 and 182 ps at ss 85 C (`wl_edge`, run outside CI with `signoff sim`), over the 150 ps first-cut rule; the rows above hold with it. The read
 sense trips at 0.56 to 0.60 VDD (`sense_trip`, schematic, every corner, run outside CI). Both stand in `signoff/pending`,
 out of reach after three recorded attempts each: a faster wordline costs the decoder more than its
 share of standby current, and a static sense inverter's trip at ss stays near VDD - |Vtp|
