@@ -73,6 +73,10 @@ the row asks).
 | read_margin_nominal (project): read_margin at the nominal draw, the row the two circuit faults aim at | at least 20% | 74.0% | sf -40 C (87.3% at ss) | slice | met |
 | array_write_read (jerram_array alone): every word written and read on the drawn array | 0 bit errors | 0 | every corner | extracted | met |
 | jerram_array DRC, LVS | 0 errors, match | 0, match | | drawn | met |
+| rowdec_select (jerram_rowdec alone): each address's WWL and RWL above 0.9 VDD at the far end of the drawn array's load and back below 0.1 VDD, every other line below 0.1 VDD | 0 wrong lines | 0 (far-end rise 205 ps WWL, 179 ps RWL at ss; 223, 199 ps at fs 85 C) | every corner | extracted decoder | met |
+| column_write_read (jerram_column alone): a 0 and a 1 written into the far cell of a 16-cell column and read back to DOUT, each after the other | 0 bit errors | 0 | every corner | extracted column | met |
+| bank_write_read (jerram_bank): the farthest and nearest words written with complementary data and read back | 0 bit errors | 0 | tt | extracted bank | met |
+| jerram_rowdec, jerram_column, jerram_bank DRC, LVS | 0 errors, match | 0, match | | drawn | met |
 
 The drawn blocks' areas (signoff's figure of each layout): jerram_array 6,341 um2 (120.0 um
 x 52.8 um with its supply buses, on a cell pitch of 6.9 um x 3.28 um), jerram_rowdec 1,478
