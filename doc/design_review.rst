@@ -188,8 +188,8 @@ costs a landing; *low* costs margin or time only.
        its own over the buses; jerram_bank (``layout/jerram_bank.py``) places the array, the
        decoder and the 16 drawn columns at their floorplan origins, with its own configuration.
      - ``signoff run signoff/jerram_bank.toml``: DRC 0, LVS match (the bank with its three
-       supplies kept apart), bank_write_read 0 bit errors at tt (extracted bank); run again
-       in the CI run.
+       supplies kept apart), bank_write_read 0 bit errors at tt (extracted bank), SIGNOFF
+       PASS in the clean-clone CI of commit 2d51d8b.
    * - R21
      - A drawn data column beside a schematic replica would break the copy the read margin
        rests on: the data column's RBL and SO runs would not be on the detector.
@@ -199,7 +199,20 @@ costs a landing; *low* costs margin or time only.
        extraction (SO 1.66 fF, RBL 2.11 fF a column).
      - ``read_margin`` before and after (notes/read-margin-drawn-column.md): mean - 3 sigma
        49.6% to 42.9% at sf -40 C and 46.0% to 40.4% at fs 85 C, 0 read errors (slice with
-       the extracted column, signoff sim, 2026-12-26); the CI run's figures in the README.
+       the extracted column, signoff sim and the clean-clone CI of commit 2d51d8b: 42.9% and
+       40.4%).
+   * - R23
+     - The CI budget did not close with the levers first named: the decoder's bench with the
+       whole array as its load, the column's bench, DRC, LVS and the new fault, and the drawn
+       periphery's extraction in every macro bench would have taken CI past 640 CPU-minutes.
+     - medium
+     - The decoder's bench loads each wordline with its extracted wire capacitance and the
+       cells' gate load (``rowdec_select``, about 0.6 CPU-minutes a corner); the
+       configurations run side by side; the periphery's extraction measured on macro_rw's
+       first 100 ns at tt before it landed: 290 s of user time on the schematic periphery,
+       283 s on the drawn one, the same 2,314 time points (notes/periphery-extraction-cost.md).
+     - The clean-clone ``.ci/run`` of commit 2d51d8b: 78 min 45 s on 8 cores and 600
+       CPU-minutes, within the 85 minute and 640 CPU-minute budget (README).
    * - R24
      - A switched controller rail would start its flops anywhere when TEST_EN rises.
      - high

@@ -41,7 +41,7 @@ hand-written schematic with the capacitance-only extractions of the drawn array,
 and columns in place of theirs (every macro bench), *schematic* is hand-written netlists
 with junction areas and estimated wire loads, *slice* is a schematic slice of the macro that
 places the extracted drawn column and carries the drawn array's extracted capacitance per
-line. The run: `.ci/run` on a clean clone of commit d16167f, 2026-12-26
+line. The run: `.ci/run` on a clean clone of commit 2d51d8b, 2026-12-26
 (`signoff run` on every configuration, all corners, 30 fixed-seed mismatch samples where
 the row asks).
 
@@ -50,27 +50,27 @@ the row asks).
 | write_read_tt: 16 writes, 16 reads (+ read, write, idle, read), 50 MHz, 120 mV p-p 130 MHz disturbance | 0 bit errors | 0 of 576 strobed bits | tt | extracted | met |
 | write_read: the same at every corner | 0 bit errors | 0 | tt, ss, ff, sf, fs | extracted | met |
 | write_read_200mv (stretch): 200 mV p-p | 0 bit errors | 0 | every corner | extracted | met |
-| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 3.07 ns | ss 85 C (3.05 ns at -40 C) | extracted | met |
-| read_access_4ns (stretch) | at most 4 ns | 3.07 ns | ss 85 C (3.05 ns at -40 C) | extracted | met |
+| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 3.24 ns | ss 85 C (3.18 ns at -40 C) | extracted | met |
+| read_access_4ns (stretch) | at most 4 ns | 3.24 ns | ss 85 C (3.18 ns at -40 C) | extracted | met |
 | hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic (cell) | met |
 | write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic (cell) | met |
-| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.68 uA (ctrl 0.25, decoder 0.15, array 0.44, columns 0.39, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
-| average_power: tt, alternating writes and reads | at most 220 uW | 110 uW (2.20 pJ a cycle, 8 cycles after 4 warm-up) | tt | extracted | met |
+| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.78 uA (ctrl 0.33, decoder 0.17, array 0.44, columns 0.39, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, the control, the decoder, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
+| average_power: tt, alternating writes and reads | at most 220 uW | 150 uW (3.01 pJ a cycle, 8 cycles after 4 warm-up) | tt | extracted | met |
 | startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | extracted | met |
-| model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 3.9% (2.9 to 3.9% at the five corners) | ff (1.350 ns against 1.404 ns) | model against extracted | met |
+| model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 2.9% (2.4 to 2.9% at the five corners) | ff (1.401 ns against 1.444 ns) | model against extracted | met |
 | bist_bench: March C- controller around the model, one fault at a time | 0 failures | 0 (5,408 faults, 0 missed) | | model (Icarus) | met |
 | bist_setup_slack, bist_hold_slack: routed controller, slow and fast, 5% derate | at least 0 ns | 0.464 ns, 0.118 ns | slow, fast (BIST_START) | routed (OpenSTA) | met |
 | bist_route_violations | 0 | 0 | | routed (OpenROAD) | met |
 | dout_holds (project): extra DOUT transitions in macro_rw | 0 | 0 | every corner | extracted | met |
 | bits_strobed (project): bits macro_rw strobes | 576 | 576 | every corner | extracted | met |
-| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 46.0% | fs 85 C (49.6% at sf -40 C) | slice | met |
-| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.45 ns | fs 85 C (0.67 ns at sf -40 C) | slice | met |
+| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 40.4% | fs 85 C (42.9% at sf -40 C) | slice | met |
+| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.40 ns | fs 85 C (0.61 ns at sf -40 C) | slice | met |
 | read_slice_data (project): wrong DOUT or latch input in the slice read | 0 | 0 | ss, sf -40 C, ss, fs 85 C | slice | met |
-| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 7.4 | sf -40 C | slice | met |
-| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.38 ns | ff 85 C (least of 30 samples) | slice | met |
+| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 7.8 | sf -40 C | slice | met |
+| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.35 ns | ff 85 C (least of 30 samples) | slice | met |
 | write_end_flips (project): written and half-selected cells that flip, every sample | 0 | 0 | ff, fs 85 C | slice | met |
-| read_back_to_back (project): the second of two reads at 8 ns high and 8 ns low, margin as read_margin, nominal draw | at least 20% | 78.6% (the first read 78.3%), 0 read errors | ss -40 C | slice | met |
-| read_margin_nominal (project): read_margin at the nominal draw, the row the two circuit faults aim at | at least 20% | 74.0% | sf -40 C (87.3% at ss) | slice | met |
+| read_back_to_back (project): the second of two reads at 8 ns high and 8 ns low, margin as read_margin, nominal draw | at least 20% | 67.5%, 0 read errors | ss -40 C | slice | met |
+| read_margin_nominal (project): read_margin at the nominal draw, the row the two circuit faults aim at | at least 20% | 64.0% | sf -40 C (75.0% at ss) | slice | met |
 | array_write_read (jerram_array alone): every word written and read on the drawn array | 0 bit errors | 0 | every corner | extracted | met |
 | jerram_array DRC, LVS | 0 errors, match | 0, match | | drawn | met |
 | rowdec_select (jerram_rowdec alone): each address's WWL and RWL above 0.9 VDD at the far end of the drawn array's load and back below 0.1 VDD, every other line below 0.1 VDD | 0 wrong lines | 0 (far-end rise 205 ps WWL, 179 ps RWL at ss; 223, 199 ps at fs 85 C) | every corner | extracted decoder | met |
@@ -94,17 +94,16 @@ out of reach after three recorded attempts each: a faster wordline costs the dec
 share of standby current, and a static sense inverter's trip at ss stays near VDD - |Vtp|
 (`notes/rowdec-edge-85c.md`, `notes/sense-trip.md`).
 
-Cost in CI (483 CPU-minutes in all, 63 min of wall on 8 cores; each bench's figure is the
+Cost in CI (600 CPU-minutes in all, 79 min of wall on 8 cores; each bench's figure is the
 user and system time of its runs, from the kernel's process accounting joined to the run
-folders, one thread a run): macro_rw 337 (ten runs, 33 to 35 each), startup 31, read_margin 17
-(122 runs: 120 samples and the two nominal runs), read_access 14, the drawn array's array_rw 12,
-model_agreement 11, power 9, write_end 9, write_pulse 8, bist_bench 8, standby 6, the three
-circuit and logic faults 8 (the self-test fault's bist_bench 7.9, each read_margin fault two runs
-of 0.3), the runs shorter than the 5 s sampling interval (write_margin, hold_snm, the model's
-block decks: 481 runs) 6.5 together, the self-test flow twice (make bist-flow and its bench) 1,
-and the rest (tests, layout, DRC, LVS, extraction) about 3. The record before this
-one (707 CPU-minutes in all) gave each bench the sum of its runs' times from their folders,
-so its figures per bench do not compare with these.
+folders, one thread a run): macro_rw 405 (ten runs, about 40 each), startup 39, read_margin 20
+(122 runs), read_access 18, write_end 14, model_agreement 13, write_pulse 13, the drawn
+array's array_rw 13, power 12, standby 6, write_margin 5, the decoder's rowdec_select 4, the
+bank's bank_rw 3, the column's column_rw 2, and the rest (tests, layout, DRC, LVS,
+extraction, the self-test bench and flow, the faults) the remainder. Process accounting was
+switched on a minute and a half into the run, so the tests and the first layout run are
+not in the per-bench figures. The record before this one (483 CPU-minutes, commit d16167f)
+ran the periphery on its schematics.
 
 Design notes: `notes/` (design failures with cause and fix, the crossings of the
 specification's ranges, the I_off measurement, the solver's step limit). The design
@@ -118,20 +117,18 @@ Two commands do all the set-up on a fresh machine with the tools below:
     make check    # the product code's tests, then `signoff run` on each configuration in signoff/
 
 `.ci/run` is what CI runs: it installs what it uses, regenerates the array netlist and
-the bench stimulus and checks they match the committed ones, draws the array, takes the
+the bench stimulus and checks they match the committed ones, draws the blocks, takes the
 self-test controller through the stock flow (`make bist-flow`), runs `make check` and
 prints `signoff/pending`. The configurations run side by side, and the model's with at least ten runs at once, so that
 its ten macro_rw runs start together (`notes/ci-schedule.md`); the slices and the model's
 one-cycle core read start from the typical corner's operating point as `.nodeset` guesses
-(`make nodesets`). Recorded: the whole `.ci/run` of commit d16167f passed from a clean
-clone (jerram and jerram_array SIGNOFF PASS, the decoder's, the column's and the bank's
-configurations SIGNOFF OPEN with their rows pending) in 63 min 4 s wall on 8 cores and 483
-CPU-minutes (user and system time of the whole run, `/usr/bin/time -v`), within the 75
-minute and 560 CPU-minute budget and over the 30 minute and 200 CPU-minute aim. The ten
-macro_rw runs took 337 of them and 44 minutes of wall with ten runs sharing eight cores;
-macro_rw costs about 2.3 s of CPU per simulated ns over its first 60 ns at tt, and running
-side by side costs no CPU time (`notes/ci-schedule.md`); its 50 ps step limit stays
-(`notes/sim-step-limit.md`).
+(`make nodesets`). Recorded: the whole `.ci/run` of commit 2d51d8b passed from a clean
+clone (all five configurations SIGNOFF PASS) in 78 min 45 s wall on 8 cores and 600
+CPU-minutes (user and system time of the whole run, `/usr/bin/time -v`), within the 85
+minute and 640 CPU-minute budget of the drawn periphery and over the 30 minute and 200
+CPU-minute aim. The ten macro_rw runs took 405 of them; the drawn decoder's and columns'
+extraction adds no time points to it (`notes/periphery-extraction-cost.md`), and its 50 ps
+step limit stays (`notes/sim-step-limit.md`).
 
 Longer runs are make targets whose results are recorded: `make sweep-phase SPAN=0.77`
 (macro_rw over one step of the disturbance's phase grid at ss and sf, 8 runs, 0 errors,

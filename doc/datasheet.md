@@ -73,7 +73,7 @@ DOUT ===========================X====== new word, holds =========
 | shortest cycle, read after read | 16 ns (8 ns high, 8 ns low): at ss 1.08 V -40 C the replica bitline is back at 90% of VDD 5.8 ns after the first CLK rise, as the data bitline is, and the second read's margin is 78.6% against 78.3% for the first | `read_back_to_back`, ss -40 C, nominal draw, slice (`signoff sim`, 2026-12-26) |
 | setup of CEN, WEN, A, DIN to CLK rise | 0.5 ns | every macro bench holds each input valid only from 0.5 ns before to 0.3 ns after each rise, the complement otherwise (macro_rw at every corner, extracted) |
 | hold of the same after CLK rise | 0.3 ns | as above |
-| read access, CLK rise to DOUT 50% into 20 fF | at most 6 ns; 3.07 ns at ss 1.08 V 85 C, 3.05 ns at -40 C | `read_access`, extracted |
+| read access, CLK rise to DOUT 50% into 20 fF | at most 6 ns; 3.24 ns at ss 1.08 V 85 C, 3.18 ns at -40 C | `read_access`, extracted |
 | DOUT after a write or idle cycle | no change | `macro_rw` row dout_holds, every corner, extracted |
 
 The self-test controller launches its test port on CLK's fall, about 10 ns from either
@@ -99,17 +99,17 @@ behind 2 ohm (200 mV as a stretch row), the noise of the CPU core beside the mac
 |---|---|---|---|---|
 | bit errors, 16 writes then 16 reads and a read-write-idle-read tail, 50 MHz, 120 mV disturbance | 0 | 0 of 576 strobed bits | every corner | extracted |
 | the same with 200 mV (stretch) | 0 | 0 | every corner | extracted |
-| read access | at most 6 ns (stretch 4 ns) | 3.07 ns | ss 85 C | extracted |
+| read access | at most 6 ns (stretch 4 ns) | 3.24 ns | ss 85 C | extracted |
 | hold static noise margin at 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic, one cell |
 | write margin (VDD - WWL at the flip), mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic, one cell |
-| standby current, CLK low, CEN high | at most 3 uA | 2.677 uA with the controller | ff 1.32 V 85 C | extracted |
-| average power, alternating writes and reads | at most 220 uW | 110 uW (2.20 pJ a cycle) | tt 1.2 V 27 C | extracted |
+| standby current, CLK low, CEN high | at most 3 uA | 2.783 uA with the controller | ff 1.32 V 85 C | extracted |
+| average power, alternating writes and reads | at most 220 uW | 150 uW (3.01 pJ a cycle) | tt 1.2 V 27 C | extracted |
 | start-up faults after a 1 us supply ramp with CLK low | 0 | 0 | every corner | extracted |
-| read margin, (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma | at least 20% | 46.0% | fs 85 C | slice |
-| SAE after the data column's latch input, mean - 3 sigma | above 0 | 0.45 ns | fs 85 C | slice |
-| write wordline width over the slowest cell's flip time, mean - 3 sigma | at least 3 | 7.4 | sf -40 C | slice |
-| far-end WWL off before precharge returns, every sample | above 0 | 0.38 ns | ff 85 C | slice |
-| model read access against the transistors | within 15% | 3.9% | ff | model against extracted |
+| read margin, (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma | at least 20% | 40.4% | fs 85 C | slice |
+| SAE after the data column's latch input, mean - 3 sigma | above 0 | 0.40 ns | fs 85 C | slice |
+| write wordline width over the slowest cell's flip time, mean - 3 sigma | at least 3 | 7.8 | sf -40 C | slice |
+| far-end WWL off before precharge returns, every sample | above 0 | 0.35 ns | ff 85 C | slice |
+| model read access against the transistors | within 15% | 2.9% | ff | model against extracted |
 | self-test bench failures | 0 | 0 of 5,408 faults missed | | model (Icarus) |
 | controller setup and hold slack, slow and fast, 5% derate | at least 0 | 0.464 ns, 0.118 ns | | routed (OpenSTA) |
 | controller route and antenna violations | 0 | 0 | | routed (OpenROAD) |
@@ -147,14 +147,14 @@ rise in plain procedural code, and a violation drives X into the store or onto D
 
 | corner | model | transistors | error | t_clk_rwl | replica term | t_det | t_done_sae | t_sae_dout |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.846 ns | 1.903 ns | 3.0% | 0.619 / 0.618 | 0.333 / 0.372 | 0.435 / 0.435 | 0.179 / 0.185 | 0.281 / 0.294 |
-| ss | 2.963 ns | 3.052 ns | 2.9% | 0.941 / 0.940 | 0.589 / 0.642 | 0.726 / 0.727 | 0.282 / 0.287 | 0.424 / 0.457 |
-| ff | 1.350 ns | 1.404 ns | 3.9% | 0.472 / 0.471 | 0.235 / 0.266 | 0.309 / 0.309 | 0.128 / 0.136 | 0.206 / 0.222 |
-| sf | 2.349 ns | 2.425 ns | 3.1% | 0.770 / 0.769 | 0.474 / 0.522 | 0.549 / 0.550 | 0.216 / 0.220 | 0.340 / 0.364 |
-| fs | 2.351 ns | 2.422 ns | 2.9% | 0.788 / 0.787 | 0.413 / 0.463 | 0.564 / 0.564 | 0.232 / 0.241 | 0.353 / 0.366 |
+| tt | 1.921 ns | 1.969 ns | 2.4% | 0.608 / 0.606 | 0.338 / 0.372 | 0.457 / 0.457 | 0.157 / 0.156 | 0.361 / 0.378 |
+| ss | 3.087 ns | 3.164 ns | 2.4% | 0.929 / 0.928 | 0.597 / 0.643 | 0.769 / 0.769 | 0.250 / 0.245 | 0.542 / 0.578 |
+| ff | 1.401 ns | 1.444 ns | 2.9% | 0.461 / 0.460 | 0.238 / 0.267 | 0.321 / 0.322 | 0.113 / 0.114 | 0.267 / 0.281 |
+| sf | 2.444 ns | 2.508 ns | 2.6% | 0.756 / 0.755 | 0.480 / 0.523 | 0.577 / 0.577 | 0.196 / 0.194 | 0.434 / 0.458 |
+| fs | 2.442 ns | 2.507 ns | 2.6% | 0.773 / 0.772 | 0.419 / 0.464 | 0.589 / 0.590 | 0.204 / 0.201 | 0.456 / 0.480 |
 
-Terms are model / transistor waveform, in ns (`signoff sim signoff/jerram.toml
-model_agreement --corner C`, one run a corner while designing; the limit is 15% at every
+Terms are model / transistor waveform, in ns (`model_agreement` in the clean-clone CI
+of commit 2d51d8b, drawn array, decoder and columns extracted; the limit is 15% at every
 corner). The model reads short at every corner, mostly in the replica term, because its
 currents are averaged over the swing.
 
@@ -202,18 +202,24 @@ corner, and again at ss and ff on jerram_macro, which places both; `notes/test-m
 
 ## Power
 
-Split by block from the benches' own 0 V sources, extracted array. Standby includes the
-routed self-test controller held in reset; average power is without it, as the
-specification asks.
+Split by block from the benches' own 0 V sources, with the drawn array, decoder and
+columns extracted (clean-clone CI of commit 2d51d8b). Standby includes the routed self-test
+controller held in reset; average power is without it, as the specification asks.
 
 | block | standby, ff 1.32 V 85 C | average power, tt 1.2 V 27 C |
 |---|---|---|
-| control, input latches and test mux | 0.246 uA | 47.4 uW |
-| decoder and wordline drivers | 0.151 uA | 23.8 uW |
+| control, input latches and test mux | 0.333 uA | 69.2 uW |
+| decoder and wordline drivers | 0.169 uA | 35.7 uW |
 | array and replica cells | 0.442 uA | 1.8 uW |
-| column periphery and replica periphery (in standby with the array cells' leakage into the precharged bitlines, about 0.22 uA: 0.14 uA write access, 0.09 uA read buffers) | 0.387 uA | 37.2 uW |
+| column periphery and replica periphery (in standby with the array cells' leakage into the precharged bitlines, about 0.22 uA: 0.14 uA write access, 0.09 uA read buffers) | 0.388 uA | 43.7 uW |
 | self-test controller (routed, 21 flops, fill without decaps) | 1.452 uA | not included |
-| total | 2.677 uA | 110.2 uW |
+| total | 2.783 uA | 150.4 uW |
+
+Average power rose from 110 uW with the periphery's estimated wires to 150 uW with the
+drawn decoder and columns: their extracted lines (the predecoder lines at 28 to 35 fF
+against 10.5 fF, SAE, PRE_B and WE at about 65 to 70 fF along the columns) and the stronger
+SAE buffer and input-latch outputs they needed (`notes/sae-drawn-column-load.md`,
+`notes/decoder-address-race.md`).
 
 The controller is above the 1.2 uA share of the leakage budget it was given, and the array,
 counted with its cells' leakage into the precharged bitlines (about 0.67 uA, or 0.58 uA with
