@@ -100,10 +100,8 @@ folders, one thread a run): macro_rw 405 (ten runs, about 40 each), startup 39, 
 (122 runs), read_access 18, write_end 14, model_agreement 13, write_pulse 13, the drawn
 array's array_rw 13, power 12, standby 6, write_margin 5, the decoder's rowdec_select 4, the
 bank's bank_rw 3, the column's column_rw 2, and the rest (tests, layout, DRC, LVS,
-extraction, the self-test bench and flow, the faults) the remainder. Process accounting was
-switched on a minute and a half into the run, so the tests and the first layout run are
-not in the per-bench figures. The record before this one (483 CPU-minutes, commit d16167f)
-ran the periphery on its schematics.
+extraction, the self-test bench and flow, the faults) the remainder. The record before this
+one (483 CPU-minutes, commit d16167f) ran the periphery on its schematics.
 
 Design notes: `notes/` (design failures with cause and fix, the crossings of the
 specification's ranges, the I_off measurement, the solver's step limit). The design
