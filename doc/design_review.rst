@@ -143,7 +143,9 @@ costs a landing; *low* costs margin or time only.
        their new loads (notes/wire-loads-drawn-pitch.md).
      - ``read_access`` at ss, extracted: 2.90 to 3.05 ns at -40 C, 2.92 to 3.07 ns at 85 C;
        ``read_margin`` (mean - 3 sigma, worst 46.0% at fs 85 C) and ``write_end`` (least
-       0.38 ns, no flips) met in the clean-clone CI of commit d16167f.
+       0.38 ns, no flips) met in the clean-clone CI of commit d16167f. Latest, with the drawn
+       decoder and columns (clean-clone CI of commit 2d51d8b): read access 3.18 and 3.24 ns,
+       read_margin 40.4% at fs 85 C, write_end 0.35 ns, no flips.
    * - R17
      - CI had no room for the next step: 95 min and 707 CPU-minutes of the 120 minute cut.
      - medium
@@ -166,7 +168,8 @@ costs a landing; *low* costs margin or time only.
      - Rows ``read_back_to_back`` (second read's margin at least 20%) and
        ``read_back_to_back_data`` at ss -40 C: 78.3% and 78.6% for the two reads, RBL_REP
        at 1.14 V at the second rise, 0 read errors (slice, clean-clone CI of commit
-       d16167f); the datasheet's shortest cycle.
+       d16167f); the datasheet's shortest cycle. Latest (slice with the drawn column,
+       clean-clone CI of commit 2d51d8b): second read 67.5%, 0 read errors.
    * - R19
      - The standby margin is the thinnest of the binding rows: 2.67 of 3 uA, the routed
        controller 1.45 uA of it.
@@ -177,7 +180,9 @@ costs a landing; *low* costs margin or time only.
        (notes/standby-write-bitlines.md). Pending ``standby_bist_share`` and
        ``standby_array_share``.
      - ``standby`` with each block's share on jerram_macro: 2.677 uA at ff, the controller
-       1.452 uA (extracted, clean-clone CI of commit d16167f).
+       1.452 uA (extracted, clean-clone CI of commit d16167f). Latest, with the drawn
+       decoder and columns (clean-clone CI of commit 2d51d8b): 2.783 uA, the controller
+       1.452 uA, the control 0.333 uA and the decoder 0.169 uA (``standby_row_share``).
    * - R20
      - The array's supply buses run up its left edge on Metal2 where the decoder's wordlines
        arrive; a decoder bringing them in on Metal2 shorts all 32 to the supplies, and the

@@ -10,5 +10,6 @@ line now holds about 70 fF, and the buffer could not swing it within the fixed p
 five delay stages.
 Fix: the SAE buffer at 4.8/2.4 um and its NAND3 at twice its width (cells/jerram_ctrl.sp).
 After: SAE reaches 1.21 V at tt and every latch flips by the pulse's fall (the same core
-read, run by hand from signoff's deck, 2026-12-26); the rows on the slices and the core
-in the CI run give the figures at every corner.
+read, extracted, run by hand from signoff's deck, 2026-12-26); in the clean-clone CI of
+commit 2d51d8b (extracted) macro_rw reads every bit right at every corner and read access
+at ss is 3.18 ns at -40 C and 3.24 ns at 85 C.

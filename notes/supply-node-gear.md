@@ -10,4 +10,6 @@ ring until the step collapses; the same message stopped macro_rw at larger step 
 before (notes/sim-step-limit.md).
 Fix: power and startup integrate with Gear (`.option method=gear` in both decks); macro_rw
 and the slices keep trapezoidal integration, with which every run went through.
-After: power at tt 141.2 uW, startup 0 faults at ss and ff (signoff sim, 2026-12-26).
+After: power at tt 141.2 uW, startup 0 faults at ss and ff (signoff sim, extracted,
+2026-12-26, before the input latches were resized); in the clean-clone CI of commit 2d51d8b
+(extracted) power 150.4 uW at tt and startup 0 faults at every corner, each run to its end.
