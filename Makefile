@@ -86,6 +86,7 @@ nodesets: layout
 	$(PYTHON) -m jerram.nodeset write_pulse --out tests/cases/row_slice_nodeset.inc
 	$(PYTHON) -m jerram.nodeset read_margin --out tests/cases/read_slice_nodeset.inc
 	$(PYTHON) -m jerram.nodeset model_agreement --deck model_core_read
+	$(PYTHON) -m jerram.nodeset address_race
 
 BUILD ?= build/signoff/jerram
 

@@ -10,7 +10,7 @@ vclk clk_s 0 pwl(0 0 1.0n 0 1.1n {vdd} 9.0n {vdd} 9.1n 0 17.0n 0 17.1n {vdd})
 .save v(xcol14.xsense_so_bb) v(xcol15.xsense_so_bb)
 .control
 set num_threads=1
-tran 10p 22n 0 50p
+tran 10p 23n 0 50p
 let vmid = 0.5 * vdd_c
 let tend = time[length(time) - 1]
 
@@ -40,8 +40,8 @@ meas tran hold_peak1 max v(xcol14.xsense_so_bb) from=1n to=$&t_sae_fall1
 meas tran hold_peak2 max v(xcol14.xsense_so_bb) from=$&t_clk2 to=$&t_sae_fall2
 meas tran dout15_end1 find v(dout15) at=16.9n
 meas tran dout14_end1 find v(dout14) at=16.9n
-meas tran dout15_end2 find v(dout15) at=21.9n
-meas tran dout14_end2 find v(dout14) at=21.9n
+meas tran dout15_end2 find v(dout15) at=22.9n
+meas tran dout14_end2 find v(dout14) at=22.9n
 let read_errors = (dout15_end1 gt 0.3 * vdd_c) + (dout14_end1 lt 0.7 * vdd_c) + (hold_peak1 gt vmid)
 let read_errors = read_errors + (dout15_end2 gt 0.3 * vdd_c) + (dout14_end2 lt 0.7 * vdd_c) + (hold_peak2 gt vmid)
 
@@ -50,7 +50,7 @@ let margin1_pct = 100 * (t_done1 - t_data1) / (t_data1 - t_rwl1)
 let margin2_pct = 100 * (t_done2 - t_data2) / (t_data2 - t_rwl2)
 let rbl_rep_recovery_ns = (t_rep_back - t_pre_on) * 1e9
 let rbl15_recovery_ns = (t_rbl15_back - t_pre_on) * 1e9
-if tend ge 21.999n
+if tend ge 22.999n
   echo "margin1_pct = $&margin1_pct"
   echo "margin2_pct = $&margin2_pct"
   echo "rbl_rep_at_clk2 = $&rbl_rep_at_clk2"

@@ -23,7 +23,7 @@ xcell WWL RWL WBL WBLB RBL VDD VSS jerram_cell
 .ends stored1
 
 * supply: 2 ohm and the 130 MHz square, rising edge at {tdist}
-* The read_margin rows place an edge on RWL's rise: {tdist} = -2.1 ns for the falling one, 1.7 ns for the rising one.
+* The read_margin rows place an edge on RWL's rise: {tdist} = -1.52 ns for the falling one, 2.13 ns for the rising one.
 vsup vdd_dc 0 dc {vdd}
 vdist vdd_s vdd_dc pulse({-vdist/2} {vdist/2} {tdist} 200p 200p 3.6462n 7.6923n)
 rsup vdd_s vdd 2

@@ -20,7 +20,7 @@
 .save v(xc_r15_c15.xcell.q) v(xc_r15_c15.xcell.qb)
 .control
 set num_threads=1
-tran 10p 5n 0 50p
+tran 10p 6n 0 50p
 let vmid = 0.5 * vdd_c
 let tend = time[length(time) - 1]
 
@@ -39,7 +39,7 @@ end
 let wwl_width_ns = (t_wwl_fall - t_wwl_rise) * 1e9
 let flip_ns = vecmax(flip) * 1e9
 let pulse_ratio = wwl_width_ns / flip_ns
-if tend ge 4.999n
+if tend ge 5.999n
   echo "pulse_ratio = $&pulse_ratio"
   echo "wwl_width_ns = $&wwl_width_ns"
   echo "flip_ns = $&flip_ns"

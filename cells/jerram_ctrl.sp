@@ -6,7 +6,7 @@
 * clock buffer
 xmp_ckn clk_n CLK  VDD VDD sg13_lv_pmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; pin load kept small (CLK through 200 ohm)
 xmn_ckn clk_n CLK  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ad=0.136p as=0.136p pd=1.48u ps=1.48u ; P/N 2:1 for equal edges
-xmp_ck  ck   clk_n VDD VDD sg13_lv_pmos w=1.60u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; 44 latch gates + ~30 fF of wire
+xmp_ck  ck   clk_n VDD VDD sg13_lv_pmos w=1.60u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; 44 latch gates, the decoder replica + ~30 fF of wire
 xmn_ck  ck   clk_n VSS VSS sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; P/N 2:1
 xmp_ckb ck_b  ck VDD VDD sg13_lv_pmos w=1.60u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; ck_b: 44 latch gates, the END reset, ~30 fF of wire
 xmn_ckb ck_b  ck VSS VSS sg13_lv_nmos w=0.80u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; P/N 2:1
@@ -42,22 +42,44 @@ xmp_iclkc iclk_n end_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p p
 xmn_iclka iclk_n ck iclk_m1 VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.153p as=0.0855p pd=1.58u ps=0.83u
 xmn_iclkb iclk_m1 lcen_b iclk_m2 VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.0855p as=0.153p pd=0.83u ps=1.58u
 xmn_iclkc iclk_m2 end_b VSS VSS sg13_lv_nmos w=0.45u l=0.13u ad=0.0855p as=0.153p pd=0.83u ps=1.58u
-xmp_iclk iclk iclk_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; drives the RCLK and WCLK NANDs (2.4 um of gate each), the act NOR and the delay chain
+xmp_iclk iclk iclk_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u ; drives the RCLK and WCLK NANDs (3.1 um of gate each), the act NOR and the delay chain
 xmn_iclk iclk iclk_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xmp_rdb wr rd VDD VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; write = not read, buffered so the WEN latch node carries one gate
 xmn_rdb wr rd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
+* decoder replica
+* An address that changes at the setup edge reaches the latches' outputs about when CLK
+* reaches ck. From ck, a copy of the decoder's slowest address path (an address inverter,
+* a predecoder with one input switching, and a pre line's load) lowers its line as an old
+* row's pre line falls. RCLK and WCLK wait for it, so no phase reaches a row whose line is
+* still up.
+xmp_repa rep_a ck VDD VDD sg13_lv_pmos w=0.6u l=0.2u ad=0.204p as=0.204p pd=1.88u ps=1.88u ; as the decoder's address inverter
+xmn_repa rep_a ck VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as the decoder's address inverter
+xcrep_a rep_a VSS cap_cmim w=3.1u l=3.1u                                                     ; ~14 fF: the drawn complement run, 9.7 fF, with its 4.4 fF to the true run counted twice
+xrep_pre VDD rep_a rep_line VDD VSS jerram_predec                                           ; input A held high: one PMOS lifts the NAND, as for a one-bit change
+xcrep_line rep_line VSS cap_cmim w=4.8u l=4.8u                                               ; ~35 fF: the heaviest drawn pre line's wire (pre_hi3, extracted)
+xmn_repg VSS rep_line VSS VSS sg13_lv_nmos w=11.2u l=0.13u ng=8 ; the gates of the eight NAND3 N that a pre line drives, 1.4 um each
+xmp_repg VDD rep_line VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=8 ; and of their 0.3 um P
+xmp_rdy rdy rep_line VDD VDD sg13_lv_pmos w=1.6u l=0.13u ad=0.544p as=0.544p pd=3.88u ps=3.88u ; ready: the two phase NANDs' 6 um of gate
+xmn_rdy rdy rep_line VSS VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.272p as=0.272p pd=2.28u ps=2.28u ; P/N 2:1
+
 * read and write phases
-xmp_rclka rclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two-input NAND into the 4.0/2.0 RCLK driver, N stack 2x
+* ready sits at the top of each N stack, next to the output: it arrives last. ICLK's fall
+* still ends each phase at once.
+xmp_rclka rclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-input NAND into the 4.0/2.0 RCLK driver, N stack 3x
 xmp_rclkb rclk_n rd VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_rclka rclk_n iclk rclk_m VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.266p pd=3.48u ps=1.78u
-xmn_rclkb rclk_m rd VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.266p as=0.476p pd=1.78u ps=3.48u
+xmp_rclkc rclk_n rdy VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_rclkc rclk_n rdy rclk_m1 VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.714p as=0.399p pd=4.88u ps=2.48u
+xmn_rclka rclk_m1 iclk rclk_m2 VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.399p as=0.399p pd=2.48u ps=2.48u
+xmn_rclkb rclk_m2 rd VSS VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.399p as=0.714p pd=2.48u ps=4.88u
 xmp_rclk RCLK rclk_n VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; 16 row NAND3 phase gates + the replica's copy + 168 um of wire
 xmn_rclk RCLK rclk_n VSS VSS sg13_lv_nmos w=2.0u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmp_wclka wclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; two-input NAND into the 3.0/1.5 WCLK driver, N stack 2x
+xmp_wclka wclk_n iclk VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; three-input NAND into the 3.0/1.5 WCLK driver, N stack 3x
 xmp_wclkb wclk_n wr VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmn_wclka wclk_n iclk wclk_m VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.266p pd=3.48u ps=1.78u
-xmn_wclkb wclk_m wr VSS VSS sg13_lv_nmos w=1.4u l=0.13u ad=0.266p as=0.476p pd=1.78u ps=3.48u
+xmp_wclkc wclk_n rdy VDD VDD sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmn_wclkc wclk_n rdy wclk_m1 VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.714p as=0.399p pd=4.88u ps=2.48u
+xmn_wclka wclk_m1 iclk wclk_m2 VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.399p as=0.399p pd=2.48u ps=2.48u
+xmn_wclkb wclk_m2 wr VSS VSS sg13_lv_nmos w=2.1u l=0.13u ad=0.399p as=0.714p pd=2.48u ps=4.88u
 xmp_wclk WCLK wclk_n VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; 16 row NAND3 phase gates + the write timer + 52 um of wire
 xmn_wclk WCLK wclk_n VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 

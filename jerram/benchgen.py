@@ -51,6 +51,7 @@ class Cycle:
     op: str            # "w" write, "r" read, "i" idle (CEN high)
     addr: int
     data: int          # DIN during the cycle (writes: the word written)
+    after: int = None  # the address the pins hold ahead of the cycle, if not A's complement
 
 
 def rise_ns(k, t0=T0_NS):
@@ -76,7 +77,15 @@ def pin_pwl(cycles, pin, t_end_ns, t0=T0_NS, rest=None, following=None):
     middle of the last low phase to the end, with CLK stopped low; with following (a
     Cycle), the complement of that cycle's value, as if the pattern went on."""
     vals = [pin_values(c)[pin] for c in cycles]
-    level = 1 - vals[0]                      # before the first cycle: its complement
+
+    def ahead(k):
+        """The level ahead of cycle k's window: the complement of its value, or for an
+        address pin of a cycle with after set, that address's bit."""
+        if cycles[k].after is not None and pin.startswith("A"):
+            return (cycles[k].after >> int(pin[1:])) & 1
+        return 1 - vals[k]
+
+    level = ahead(0)
     pts = [(0.0, level)]
 
     def move(t_start, new):
@@ -89,9 +98,12 @@ def pin_pwl(cycles, pin, t_end_ns, t0=T0_NS, rest=None, following=None):
     for k, val in enumerate(vals):
         t = rise_ns(k, t0)
         move(t - SETUP_NS - EDGE_NS, val)
+        if k + 1 < len(vals) and cycles[k + 1].after is not None and pin.startswith("A"):
+            move(t + HOLD_NS, ahead(k + 1))
+            continue
         move(t + HOLD_NS, 1 - val)
         if k + 1 < len(vals):
-            move(t + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2, 1 - vals[k + 1])
+            move(t + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2, ahead(k + 1))
         elif following is not None:
             move(t + HIGH_NS + (PERIOD_NS - HIGH_NS) / 2, 1 - pin_values(following)[pin])
         elif rest is not None:
@@ -162,9 +174,10 @@ def macro_rw_cycles():
     return cyc
 
 
-def expected_reads(cycles):
-    """The word each read must return, in order, from the writes before it."""
-    mem, out = {}, []
+def expected_reads(cycles, stored=None):
+    """The word each read must return, in order, from the stored words (a dict address ->
+    word) and the writes before it."""
+    mem, out = dict(stored or {}), []
     for c in cycles:
         if c.op == "w":
             mem[c.addr] = c.data
@@ -208,9 +221,9 @@ def pin_sources(cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None, controller=F
     return s
 
 
-def read_params(cycles, t0=T0_NS):
+def read_params(cycles, t0=T0_NS, stored=None):
     """The reads' CLK rises, addresses and expected words, in read order."""
-    exp = expected_reads(cycles)
+    exp = expected_reads(cycles, stored)
     reads = [k for k, c in enumerate(cycles) if c.op == "r"]
     s = [f".csparam reads = {len(reads)}"]
     for i, k in enumerate(reads):
@@ -221,13 +234,13 @@ def read_params(cycles, t0=T0_NS):
 
 
 def stimulus_file(name, summary, cycles, t_end_ns, t0=T0_NS, ramp_ns=0.0, rest=None,
-                  controller=False, following=None):
+                  controller=False, following=None, stored=None):
     s = [f"* {name} stimulus: {GENERATED}", f"* {summary}", ""]
     s += pin_sources(cycles, t_end_ns, t0, ramp_ns, rest, controller, following)
     s += ["", "* pattern timing and expected reads",
           f".csparam stimulus_end = {t_end_ns:.1f}n",
           f".csparam first_rise = {t0:.1f}n"]
-    s += read_params(cycles, t0)
+    s += read_params(cycles, t0, stored)
     return "\n".join(s) + "\n"
 
 
@@ -300,6 +313,51 @@ def startup_stimulus():
                          cyc, rise_ns(len(cyc), t0), t0, RAMP_NS)
 
 
+RACE_WORD = 0x5A3C     # address_race: rows 12 and 9 hold this word, rows 13 and 8 its complement
+RACE_T0_NS = 3.0       # address_race starts from its stored state: a short settle
+
+
+def race_stored():
+    """Each pair of rows that a race cycle passes between holds complementary words, so
+    an old row's wordline that rises with the new one shows in every column."""
+    inverse = RACE_WORD ^ 0xFFFF
+    stored = {a: word(a) for a in range(WORDS)}
+    stored.update({12: RACE_WORD, 13: inverse, 9: RACE_WORD, 8: inverse})
+    return stored
+
+
+def race_cycles():
+    """Four operations, each after a one-bit address change at the setup edge: the
+    address pins hold the previous operation's address until SETUP_NS before the rise.
+    13 to 12 and 9 to 8 lower A0 into a predecoder input, 12 to 13 raises it through the
+    address inverter, and 13 to 9 lowers A2 into the other predecoder. Each write stores
+    the word its row already holds, the complement of the old row's, so an old write
+    wordline that rises flips cells there."""
+    w, inverse = RACE_WORD, RACE_WORD ^ 0xFFFF
+    return [Cycle("r", 12, inverse, after=13), Cycle("r", 13, w, after=12),
+            Cycle("w", 9, w, after=13), Cycle("w", 8, inverse, after=9)]
+
+
+def race_end_ns():
+    """The last write's CLK rise, its high phase and 4 ns of precharge."""
+    return rise_ns(len(race_cycles()) - 1, RACE_T0_NS) + HIGH_NS + 4.0
+
+
+def race_final():
+    """The stored words after the race cycles: every cell as the state started."""
+    mem = race_stored()
+    for c in race_cycles():
+        if c.op == "w":
+            mem[c.addr] = c.data
+    return mem
+
+
+def address_race_stimulus():
+    return stimulus_file("address_race", "read 12 after 13, read 13 after 12, write 9 after 13, "
+                         "write 8 after 9: one address bit changes at each setup edge",
+                         race_cycles(), race_end_ns(), RACE_T0_NS, stored=race_stored())
+
+
 NAMES = "drawn"        # node names of the array the macro benches simulate
 
 
@@ -359,12 +417,38 @@ def bank_state(names=NAMES):
     return "\n".join(s) + "\n"
 
 
+RACE_COLUMNS = (14, 15)   # address_race: the slice's data columns, the farthest from the row drivers
+
+
+def race_cells():
+    """The address_race slice's cells: columns 14 and 15 of every row, each holding its
+    row's stored bit from the start (the stored0 and stored1 subcircuits of the deck set
+    it by .ic), on that row's far-end wordlines. Also the final words as .csparam lines,
+    and Q of every cell saved for the check at the end."""
+    stored, final = race_stored(), race_final()
+    s = [f"* address_race slice cells: {GENERATED}"]
+    for r in range(WORDS):
+        s.append(f".csparam final_word_{r} = {final[r]}")
+    s += ["", "* columns 14 and 15, every row"]
+    for c in RACE_COLUMNS:
+        for r in range(WORDS):
+            bit = (stored[r] >> c) & 1
+            s.append(f"xc_r{r}_c{c} wwl_f{r} rwl_f{r} wbl{c} wblb{c} rbl{c} vdd 0 stored{bit}")
+    s += ["", "* Q of every cell, for the check at the end"]
+    for c in RACE_COLUMNS:
+        nodes = [f"v(xc_r{r}_c{c}.xcell.q)" for r in range(WORDS)]
+        for i in range(0, WORDS, 4):
+            s.append(".save " + " ".join(nodes[i:i + 4]))
+    return "\n".join(s) + "\n"
+
+
 STIMULI = {
     "macro_rw": macro_rw_stimulus,
     "read_access": read_access_stimulus,
     "power": power_stimulus,
     "standby": standby_stimulus,
     "startup": startup_stimulus,
+    "address_race": address_race_stimulus,
 }
 
 
@@ -373,6 +457,7 @@ def outputs(names=NAMES):
     out = {f"tests/cases/{n}_stimulus.inc": fn() for n, fn in STIMULI.items()}
     out["tests/cases/standby_state.inc"] = standby_state(names)
     out["tests/cases/bank_rw_state.inc"] = bank_state(names)
+    out["tests/cases/address_race_cells.inc"] = race_cells()
     return out
 
 

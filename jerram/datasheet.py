@@ -33,6 +33,7 @@ SOURCE = {
     "read_back_to_back": "slice",
     "write_pulse": "slice",
     "write_end": "slice",
+    "address_race": "slice",
     "model_agreement": "model against extracted",
     "bist_bench": "model (Icarus)",
     "bist_flow": "routed (OpenSTA)",

@@ -279,11 +279,11 @@ def draw_predecoder(r, dev, x):
     """jerram_predec: NAND2 of inputs A (top of the stack) and B, and the line inverter.
     Returns the x of the A and B gate contacts and of the output."""
     n06 = dev("nmos", "0.6u", "0.13u")
-    p05 = dev("pmos", "0.5u", "0.2u")
+    p10 = dev("pmos", "1.0u", "0.2u")
     xb = x + 1.09
     for dx in (x, xb):
         r.device(n06, dx, N_BOTTOM)
-        r.device(p05, dx, GATE_P_BOTTOM)
+        r.device(p10, dx, GATE_P_BOTTOM)
         r.gate_link(dx + 0.405, N_BOTTOM + 0.7, GATE_P_BOTTOM - 0.1)
     pad_a, pad_b = x + 0.60, xb + 0.405
     r.box(GATPOLY, x + 0.40, GATE_PAD - 0.15, pad_a + 0.15, GATE_PAD + 0.15)
@@ -297,18 +297,20 @@ def draw_predecoder(r, dev, x):
     for dx in (x + 0.73, xb + 0.15):
         r.strip(dx, GATE_P_BOTTOM + 0.4, r.height)
 
-    # inverter: 2 um P in two fingers, N drain under the middle
+    # inverter: 2 um P and 1.6 um N, each in two fingers, the drains in the middle
     xi = x + PREDEC_INV_X
     r.device(dev("pmos", "2u", "0.35u", 2), xi, GATE_P_BOTTOM)
-    r.device(dev("nmos", "0.8u", "0.13u"), xi + 0.22, N_BOTTOM)
+    r.device(dev("nmos", "1.6u", "0.13u", 2), xi + 0.22, N_BOTTOM)
     for dx in (0.15, 1.61):
         r.strip(xi + dx, GATE_P_BOTTOM + 0.9, r.height)
-    r.strip(xi + 0.37, 0, N_BOTTOM + 0.1)
+    for dx in (0.37, 1.39):
+        r.strip(xi + dx, 0, N_BOTTOM + 0.1)
     r.strip(xi + 0.88, N_BOTTOM + 0.7, GATE_P_BOTTOM + 0.1)
     r.box(GATPOLY, xi - 0.03, GATE_PAD - 0.15, xi + 1.42, GATE_PAD + 0.15)
     for dx in (0.34, 1.07):
         r.box(GATPOLY, xi + dx, GATE_PAD, xi + dx + 0.35, GATE_P_BOTTOM - 0.1)
-    r.box(GATPOLY, xi + 0.56, N_BOTTOM + 0.9, xi + 0.69, GATE_PAD)
+    for dx in (0.56, 1.07):
+        r.box(GATPOLY, xi + dx, N_BOTTOM + 0.9, xi + dx + 0.13, GATE_PAD)
     r.poly_contact(xi + 0.12, GATE_PAD, m1=(0.18, 0.125))
 
     # y_b over Metal2 from both pull-up drains to the inverter's gate
@@ -400,7 +402,7 @@ def draw_rowdec(layout):
             if j:
                 # pSD joined from the last inverter's P to this NAND2's (pSD.b)
                 r.box(PSD, x - PREDEC_PITCH + PREDEC_INV_X + 1.76, GATE_P_BOTTOM - 0.3,
-                      x, GATE_P_BOTTOM + 0.8)
+                      x, GATE_P_BOTTOM + 1.3)
         draw_gate_row_well(r, *well, False)
         taps[name] = (r, track_y, min(span), max(span))
 

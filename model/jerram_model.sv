@@ -7,22 +7,23 @@
 `default_nettype none
 
 module jerram_model #(
-    // replica path, which times DOUT (defaults: the typical corner's block runs)
-    parameter real T_CLK_RWL  = 0.609e-9, // s, CLK pin to far-end RWL 50%
-    parameter real C_REP      = 82.0e-15, // F, replica bitline with its added load
-    parameter real DV_REP     = 0.617,    // V, replica bitline swing to the detector trip, wordline kick included
-    parameter real K          = 2.0,      // replica cells discharging together
-    parameter real I_CELL     = 77.1e-6,  // A, read stack current of one cell over the swing
-    parameter real I_KEEP     = 1.39e-6,  // A, keeper current over the swing
-    parameter real T_DET      = 0.377e-9, // s, replica bitline at the trip to DONE 50%
-    parameter real T_DONE_SAE = 0.156e-9, // s, DONE 50% to SAE 50%
-    parameter real T_SAE_DOUT = 0.280e-9, // s, SAE 50% to DOUT 50% into 20 fF
+    // replica path, which times DOUT (defaults: the typical corner's parameters as
+    // model_agreement printed them in the run that the datasheet's Timing model table names)
+    parameter real T_CLK_RWL  = 0.9528e-9, // s, CLK pin to far-end RWL 50%
+    parameter real C_REP      = 84.14e-15, // F, replica bitline with its added load
+    parameter real DV_REP     = 0.6140,    // V, replica bitline swing to the detector trip, wordline kick included
+    parameter real K          = 2.0,       // replica cells discharging together
+    parameter real I_CELL     = 77.144e-6, // A, read stack current of one cell over the swing
+    parameter real I_KEEP     = 1.391e-6,  // A, keeper current over the swing
+    parameter real T_DET      = 0.4604e-9, // s, replica bitline at the trip to DONE 50%
+    parameter real T_DONE_SAE = 0.1577e-9, // s, DONE 50% to SAE 50%
+    parameter real T_SAE_DOUT = 0.3612e-9, // s, SAE 50% to DOUT 50% into 20 fF
     // data path, checked against SAE only
-    parameter real C_RBL      = 21.0e-15, // F, data bitline with its periphery
-    parameter real DV_TRIP    = 0.497,    // V, data bitline swing to the sense trip
+    parameter real C_RBL      = 22.45e-15, // F, data bitline with its periphery
+    parameter real DV_TRIP    = 0.4972,    // V, data bitline swing to the sense trip
     // input timing
-    parameter real T_SETUP    = 0.5e-9,   // s, every input to CLK rise
-    parameter real T_HOLD     = 0.3e-9    // s, every input after CLK rise
+    parameter real T_SETUP    = 0.5e-9,    // s, every input to CLK rise
+    parameter real T_HOLD     = 0.3e-9     // s, every input after CLK rise
 ) (
     input  wire        CLK, CEN, WEN,
     input  wire [3:0]  A,

@@ -3,17 +3,17 @@
 `default_nettype none
 
 module jerram_model_read_tb #(
-    parameter real T_CLK_RWL  = 0.609e-9, // s
-    parameter real C_REP      = 82.0e-15, // F
-    parameter real DV_REP     = 0.617,    // V
-    parameter real K          = 2.0,      // cells
-    parameter real I_CELL     = 77.1e-6,  // A
-    parameter real I_KEEP     = 1.39e-6,  // A
-    parameter real T_DET      = 0.377e-9, // s
-    parameter real T_DONE_SAE = 0.156e-9, // s
-    parameter real T_SAE_DOUT = 0.280e-9, // s
-    parameter real C_RBL      = 21.0e-15, // F
-    parameter real DV_TRIP    = 0.497     // V
+    parameter real T_CLK_RWL  = 0.9528e-9, // s
+    parameter real C_REP      = 84.14e-15, // F
+    parameter real DV_REP     = 0.6140,    // V
+    parameter real K          = 2.0,       // cells
+    parameter real I_CELL     = 77.144e-6, // A
+    parameter real I_KEEP     = 1.391e-6,  // A
+    parameter real T_DET      = 0.4604e-9, // s
+    parameter real T_DONE_SAE = 0.1577e-9, // s
+    parameter real T_SAE_DOUT = 0.3612e-9, // s
+    parameter real C_RBL      = 22.45e-15, // F
+    parameter real DV_TRIP    = 0.4972     // V
 );
 
     localparam [15:0] WORD = 16'h5a3c;

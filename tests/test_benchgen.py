@@ -133,6 +133,56 @@ def test_read_access_pattern_changes_every_bit_both_ways():
     assert exp[measured[0]] ^ exp[measured[1]] == 0xFFFF
 
 
+def address_at(pts_by_pin, t):
+    return sum(int(round(bg.level_at(pts_by_pin[f"A{b}"], t))) << b for b in range(4))
+
+
+def test_race_pattern_changes_one_address_bit_at_each_setup_edge():
+    cycles = bg.race_cycles()
+    t_end = bg.race_end_ns()
+    pts = {p: bg.pin_pwl(cycles, p, t_end, bg.RACE_T0_NS) for p in PINS}
+    previous = None
+    for k, c in enumerate(cycles):
+        t = bg.rise_ns(k, bg.RACE_T0_NS)
+        before = address_at(pts, t - bg.SETUP_NS - bg.EDGE_NS - 0.01)
+        assert before == c.after
+        if previous is not None:
+            assert c.after == previous.addr          # the pins held the last address since its hold
+            assert address_at(pts, t - bg.PERIOD_NS + bg.HIGH_NS + 1.0) == previous.addr
+        for tt in (t - bg.SETUP_NS, t, t + bg.HOLD_NS):
+            assert address_at(pts, tt) == c.addr
+        assert bin(before ^ c.addr).count("1") == 1
+        previous = c
+    for pin in ["CEN", "WEN"] + [f"DIN{b}" for b in range(16)]:
+        assert bg.check_window(cycles, pin, pts[pin], bg.RACE_T0_NS), pin
+
+
+def test_race_pattern_moves_between_complementary_rows_and_rewrites_each_word():
+    stored = bg.race_stored()
+    cycles = bg.race_cycles()
+    assert {c.op for c in cycles} == {"r", "w"}
+    for c in cycles:
+        assert stored[c.after] ^ stored[c.addr] == 0xFFFF
+        if c.op == "w":
+            assert c.data == stored[c.addr]
+    assert bg.race_final() == stored
+    assert bg.expected_reads(cycles, stored) == [stored[c.addr] for c in cycles if c.op == "r"]
+
+
+def test_race_cells_file_sets_each_cell_to_its_rows_word():
+    text = (CASES / "address_race_cells.inc").read_text()
+    cells = re.findall(r"^xc_r(\d+)_c(\d+) wwl_f\1 rwl_f\1 wbl\2 wblb\2 rbl\2 vdd 0 stored([01])$",
+                       text, re.M)
+    assert len(cells) == 16 * len(bg.RACE_COLUMNS)
+    for r, c, value in cells:
+        assert int(c) in bg.RACE_COLUMNS
+        assert int(value) == (bg.race_stored()[int(r)] >> int(c)) & 1
+    for r, word in bg.race_final().items():
+        assert f".csparam final_word_{r} = {word}" in text
+    deck = (ROOT / "benches" / "address_race.sp").read_text()
+    assert "v(xc_r{$&r}_c{$&c}.xcell.q)" in deck and "while c < 16" in deck and "let c = 14" in deck
+
+
 # the files the generator writes
 
 def test_committed_files_match_the_generator():

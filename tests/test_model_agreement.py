@@ -135,15 +135,15 @@ def test_model_reads_back_and_drives_x_on_violations(tmp_path):
     found = run_icarus(tmp_path, FUNCTIONAL_BENCH, "functional_tb")
     assert found["errors"] == 0
     # the default parameters in the access equation
-    t_rep = 82.0e-15 * 0.617 / (2.0 * 77.1e-6 - 1.39e-6)
-    t_acc = 0.609e-9 + t_rep + 0.377e-9 + 0.156e-9 + 0.280e-9
+    t_rep = 84.14e-15 * 0.6140 / (2.0 * 77.144e-6 - 1.391e-6)
+    t_acc = 0.9528e-9 + t_rep + 0.4604e-9 + 0.1577e-9 + 0.3612e-9
     assert found["t_acc_ns"] == pytest.approx(t_acc * 1e9, abs=0.002)
 
 
 def test_model_read_bench_takes_parameters(tmp_path):
     result = run_read_bench(tmp_path, "jerram_model_read_tb.K=1.0")
-    t_rep = 82.0e-15 * 0.617 / (1.0 * 77.1e-6 - 1.39e-6)
-    t_acc = 0.609e-9 + t_rep + 0.377e-9 + 0.156e-9 + 0.280e-9
+    t_rep = 84.14e-15 * 0.6140 / (1.0 * 77.144e-6 - 1.391e-6)
+    t_acc = 0.9528e-9 + t_rep + 0.4604e-9 + 0.1577e-9 + 0.3612e-9
     found = ma.figures(result.stdout)
     assert found["t_model_ns"] == pytest.approx(t_acc * 1e9, abs=0.002)
     # the replica term as the model computes it, printed for the term-by-term table

@@ -16,5 +16,6 @@ Fix: the latch output inverter at 1.2/0.6 um (jerram_latch, every input latch).
 After: in the same one-cycle core read RWL0 peaks at 0.7 mV, the old pre lines fall at 1.90
 to 1.95 ns against RCLK at 1.87 ns, and RWL15 rises 0.44 ns sooner (extracted array, decoder
 and columns, run by hand from signoff's deck); macro_rw gives 0 bit errors at every corner
-at 120 and 200 mV in the clean-clone CI of commit 2d51d8b (extracted). The pre lines still
-fall just after RCLK's midpoint: the margin is the phase NAND3 and driver's delay.
+at 120 and 200 mV in the clean-clone CI of commit 2d51d8b (extracted). A one-bit change
+still let the phases lead the old line; RCLK and WCLK now wait for a decoder replica
+(notes/decoder-one-bit-race.md).
