@@ -33,9 +33,9 @@ costs a landing; *low* costs margin or time only.
        15 to 35% short at ss.
      - high
      - Model equation from the replica path; the data path only as an X check.
-     - ``model_agreement`` at all five corners (row model_access_agreement, CI): the model
-       reads 2.9 to 3.9% short of the core's one-cycle read on the extracted array, with each
-       term printed beside the waveform's.
+     - ``model_agreement`` at all five corners (row model_access_agreement, clean-clone CI of
+       commit d1d2bb9): the model reads 2.0 to 2.3% short of the core's one-cycle read on the
+       extracted array, decoder and columns, with each term printed beside the waveform's.
    * - R3
      - End of write at ff or fs, 85 C: precharge returns before the far end of WWL falls, and
        the cell just written is read as a 6T cell with both bitlines high and flips.
@@ -144,8 +144,8 @@ costs a landing; *low* costs margin or time only.
      - ``read_access`` at ss, extracted: 2.90 to 3.05 ns at -40 C, 2.92 to 3.07 ns at 85 C;
        ``read_margin`` (mean - 3 sigma, worst 46.0% at fs 85 C) and ``write_end`` (least
        0.38 ns, no flips) met in the clean-clone CI of commit d16167f. Latest, with the drawn
-       decoder and columns (clean-clone CI of commit 2d51d8b): read access 3.18 and 3.24 ns,
-       read_margin 40.4% at fs 85 C, write_end 0.35 ns, no flips.
+       decoder and columns and the decoder replica (clean-clone CI of commit d1d2bb9): read
+       access 3.72 and 3.77 ns, read_margin 37.3% at fs 85 C, write_end 0.34 ns, no flips.
    * - R17
      - CI had no room for the next step: 95 min and 707 CPU-minutes of the 120 minute cut.
      - medium
@@ -169,7 +169,7 @@ costs a landing; *low* costs margin or time only.
        ``read_back_to_back_data`` at ss -40 C: 78.3% and 78.6% for the two reads, RBL_REP
        at 1.14 V at the second rise, 0 read errors (slice, clean-clone CI of commit
        d16167f); the datasheet's shortest cycle. Latest (slice with the drawn column,
-       clean-clone CI of commit 2d51d8b): second read 67.5%, 0 read errors.
+       clean-clone CI of commit d1d2bb9): second read 79.6%, 0 read errors.
    * - R19
      - The standby margin is the thinnest of the binding rows: 2.67 of 3 uA, the routed
        controller 1.45 uA of it.
@@ -181,8 +181,9 @@ costs a landing; *low* costs margin or time only.
        ``standby_array_share``.
      - ``standby`` with each block's share on jerram_macro: 2.677 uA at ff, the controller
        1.452 uA (extracted, clean-clone CI of commit d16167f). Latest, with the drawn
-       decoder and columns (clean-clone CI of commit 2d51d8b): 2.783 uA, the controller
-       1.452 uA, the control 0.333 uA and the decoder 0.169 uA (``standby_row_share``).
+       decoder and columns and the decoder replica (clean-clone CI of commit d1d2bb9):
+       2.800 uA, the controller 1.452 uA, the control 0.346 uA and the decoder 0.173 uA
+       (``standby_row_share``).
    * - R20
      - The array's supply buses run up its left edge on Metal2 where the decoder's wordlines
        arrive; a decoder bringing them in on Metal2 shorts all 32 to the supplies, and the
@@ -194,7 +195,7 @@ costs a landing; *low* costs margin or time only.
        decoder and the 16 drawn columns at their floorplan origins, with its own configuration.
      - ``signoff run signoff/jerram_bank.toml``: DRC 0, LVS match (the bank with its three
        supplies kept apart), bank_write_read 0 bit errors at tt (extracted bank), SIGNOFF
-       PASS in the clean-clone CI of commit 2d51d8b.
+       PASS in the clean-clone CI of commit d1d2bb9.
    * - R21
      - A drawn data column beside a schematic replica would break the copy the read margin
        rests on: the data column's RBL and SO runs would not be on the detector.
@@ -205,7 +206,8 @@ costs a landing; *low* costs margin or time only.
      - ``read_margin`` before and after (notes/read-margin-drawn-column.md): mean - 3 sigma
        49.6% to 42.9% at sf -40 C and 46.0% to 40.4% at fs 85 C, 0 read errors (slice with
        the extracted column, signoff sim and the clean-clone CI of commit 2d51d8b: 42.9% and
-       40.4%).
+       40.4%; 47.7% and 37.3% in that of commit d1d2bb9, RWL later behind the decoder
+       replica).
    * - R23
      - The CI budget did not close with the levers first named: the decoder's bench with the
        whole array as its load, the column's bench, DRC, LVS and the new fault, and the drawn
@@ -217,7 +219,8 @@ costs a landing; *low* costs margin or time only.
        first 100 ns at tt before it landed: 290 s of user time on the schematic periphery,
        283 s on the drawn one, the same 2,314 time points (notes/periphery-extraction-cost.md).
      - The clean-clone ``.ci/run`` of commit 2d51d8b: 78 min 45 s on 8 cores and 600
-       CPU-minutes, within the 85 minute and 640 CPU-minute budget (README).
+       CPU-minutes, within the 85 minute and 640 CPU-minute budget (README); that of commit
+       d1d2bb9, with the address_race slice: 75 min 0 s and 566 CPU-minutes.
    * - R24
      - A switched controller rail would start its flops anywhere when TEST_EN rises.
      - high
@@ -248,3 +251,8 @@ costs a landing; *low* costs margin or time only.
        and no stuck-at fault may be on that list.
      - ``bist_bench`` (CI): 5,408 faults, 0 missed, the list of expected misses is empty;
        the planted fault ``bist_element_direction`` leaves three misses and fails it.
+   * - case 5
+     - One address bit changing at setup: one PMOS lifts the old pre line; RCLK rose first (ss).
+     - high
+     - Phases wait for a decoder replica; predecoder PMOS 1.0 um, N 1.6 um.
+     - ``address_race`` rows (CI of d1d2bb9): phase 0.45 ns after old line.

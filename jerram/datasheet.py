@@ -235,7 +235,8 @@ def main(argv: list[str]) -> int:
                  "# jerram: every row's figure at every corner", "",
                  f"From {opts.run or '`' + str(build) + '`'} (`signoff run signoff/jerram.toml`). Source: *extracted* is the "
                  "macro with the drawn array's, decoder's and columns' capacitance-only extraction, *schematic (cell)* "
-                 "one cell, *slice* a schematic slice with the drawn column and the drawn array's line capacitance, "
+                 "one cell, *slice* a schematic slice with the drawn column (in address_race also the drawn decoder) "
+                 "and the drawn array's line capacitance, "
                  "*model* the timed SystemVerilog model. Mismatch rows give mean - 3 sigma and "
                  "mean + 3 sigma where signoff prints both.", ""]
         lines += figures_table(build, rows)

@@ -8,7 +8,7 @@
 
 module jerram_model #(
     // replica path, which times DOUT (defaults: the typical corner's parameters as
-    // model_agreement printed them in the run that the datasheet's Timing model table names)
+    // model_agreement printed them in the clean-clone CI of commit d1d2bb9)
     parameter real T_CLK_RWL  = 0.9528e-9, // s, CLK pin to far-end RWL 50%
     parameter real C_REP      = 84.14e-15, // F, replica bitline with its added load
     parameter real DV_REP     = 0.6140,    // V, replica bitline swing to the detector trip, wordline kick included

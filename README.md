@@ -5,8 +5,8 @@ only, 1.08 to 1.32 V, -40 to 85 C, 50 MHz) for a low-power microcontroller: it p
 zero bit errors on write and read while the CPU core's switching noise rides on its
 supply. Its cell is a ten-transistor read-decoupled cell (a 6T core with an upsized write
 access pair, and a four-transistor stacked read buffer on its own read wordline driving
-one single-ended read bitline); the rest is plain: a static NAND-inverter decoder, PMOS
-precharge with a read-bitline keeper, NMOS write drivers, a skewed-inverter sense with an
+one single-ended read bitline); the rest is plain: a static NAND-inverter decoder whose
+wordline clocks wait for a replica of its slowest address path, PMOS precharge with a read-bitline keeper, NMOS write drivers, a skewed-inverter sense with an
 output latch, and a replica read bitline that times the sense. A March C- self-test
 controller in SystemVerilog, taken through the kit's stock OpenROAD flow on
 sg13g2_stdcell, can drive the array through a test port, and a timed SystemVerilog
@@ -27,8 +27,9 @@ the drawn blocks' extracted netlists.
   |        |              +------------------+
   +--->+---v------------------+
        | ctrl: input latches, |--WCLK,RCLK--> rowdec --WWL[16],RWL[16]--> array 16x16 (10T)
-       | ICLK, PREB, WE, SAE  |--RCLK------> replica column -- DONE --> ctrl  (drawn: rowdec,
-       +----------------------+--PREB,WE,SAE,D--> 16 x column --> DOUT[16]     array, column)
+       | ICLK, PREB, WE, SAE, |--RCLK------> replica column -- DONE --> ctrl  (drawn: rowdec,
+       | decoder replica      |--PREB,WE,SAE,D--> 16 x column --> DOUT[16]     array, column)
+       +----------------------+
 ```
 
 ![jerram_bank, its lower left corner: the decoder's foot, the first columns and the array's bottom rows](doc/jerram_bank.png)
@@ -40,37 +41,41 @@ project's last run. **Source** says what was simulated: *extracted* is the macro
 hand-written schematic with the capacitance-only extractions of the drawn array, row decoder
 and columns in place of theirs (every macro bench), *schematic* is hand-written netlists
 with junction areas and estimated wire loads, *slice* is a schematic slice of the macro that
-places the extracted drawn column and carries the drawn array's extracted capacitance per
-line. The run: `.ci/run` on a clean clone of commit 2d51d8b, 2026-12-26
-(`signoff run` on every configuration, all corners, 30 fixed-seed mismatch samples where
-the row asks).
+places the extracted drawn column (address_race also the extracted decoder) and carries the
+drawn array's extracted capacitance per line. The run: `.ci/run` on a clean clone of commit
+d1d2bb9, 2026-12-27 (`signoff run` on every configuration, all corners, 30 fixed-seed
+mismatch samples where the row asks, 10 for address_race).
 
 | row | limit | figure | where (worst) | source | status |
 |---|---|---|---|---|---|
-| write_read_tt: 16 writes, 16 reads (+ read, write, idle, read), 50 MHz, 120 mV p-p 130 MHz disturbance | 0 bit errors | 0 of 576 strobed bits | tt | extracted | met |
+| write_read_tt: 16 writes, 16 reads (+ read, write, idle, read), 50 MHz, 120 mV p-p 130 MHz square centred on VDD (60 mV either side) | 0 bit errors | 0 of 576 strobed bits | tt | extracted | met |
 | write_read: the same at every corner | 0 bit errors | 0 | tt, ss, ff, sf, fs | extracted | met |
-| write_read_200mv (stretch): 200 mV p-p | 0 bit errors | 0 | every corner | extracted | met |
-| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 3.24 ns | ss 85 C (3.18 ns at -40 C) | extracted | met |
-| read_access_4ns (stretch) | at most 4 ns | 3.24 ns | ss 85 C (3.18 ns at -40 C) | extracted | met |
+| write_read_200mv (stretch): 200 mV p-p, centred on VDD (100 mV either side) | 0 bit errors | 0; and 0 after one-bit address changes with the supply held at the square's low level (address_race_200mv below, ss, slice) | every corner | extracted | met |
+| read_access: CLK rise to DOUT, far row, every column, ss 1.08 V | at most 6 ns | 3.77 ns | ss 85 C (3.72 ns at -40 C) | extracted | met |
+| read_access_4ns (stretch) | at most 4 ns | 3.77 ns | ss 85 C (3.72 ns at -40 C) | extracted | met |
 | hold_snm: 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic (cell) | met |
 | write_margin: mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic (cell) | met |
-| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.78 uA (ctrl 0.33, decoder 0.17, array 0.44, columns 0.39, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, the control, the decoder, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
-| average_power: tt, alternating writes and reads | at most 220 uW | 150 uW (3.01 pJ a cycle, 8 cycles after 4 warm-up) | tt | extracted | met |
+| standby_leakage: ff 1.32 V 85 C, with the routed self-test controller | at most 3 uA | 2.80 uA (ctrl 0.35, decoder 0.17, array 0.44, columns 0.39, controller 1.45) | ff | extracted, routed controller from the kit's cell netlists | met (the controller, the control, the decoder, and the array with its write-access leakage, are over their shares of the leakage budget: pending) |
+| average_power: tt, alternating writes and reads | at most 220 uW | 160 uW (3.20 pJ a cycle, 8 cycles after 4 warm-up) | tt | extracted | met |
 | startup: 1 us ramp, CLK low, then a write and a read | 0 faults | 0 | every corner | extracted | met |
-| model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 2.9% (2.4 to 2.9% at the five corners) | ff (1.401 ns against 1.444 ns) | model against extracted | met |
+| model_access_agreement: the timed model's read access against the core's one-cycle read | within 15% | 2.3% (2.0 to 2.3% at the five corners) | ff (1.652 ns against 1.691 ns) | model against extracted | met |
 | bist_bench: March C- controller around the model, one fault at a time | 0 failures | 0 (5,408 faults, 0 missed) | | model (Icarus) | met |
 | bist_setup_slack, bist_hold_slack: routed controller, slow and fast, 5% derate | at least 0 ns | 0.464 ns, 0.118 ns | slow, fast (BIST_START) | routed (OpenSTA) | met |
 | bist_route_violations | 0 | 0 | | routed (OpenROAD) | met |
 | dout_holds (project): extra DOUT transitions in macro_rw | 0 | 0 | every corner | extracted | met |
 | bits_strobed (project): bits macro_rw strobes | 576 | 576 | every corner | extracted | met |
-| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 40.4% | fs 85 C (42.9% at sf -40 C) | slice | met |
-| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.40 ns | fs 85 C (0.61 ns at sf -40 C) | slice | met |
+| read_margin (project): (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma, disturbance edge at RWL's rise | at least 20% | 37.3% | fs 85 C (47.7% at sf -40 C) | slice | met |
+| read_sae_after_data (project): t_SAE_rise - t_data, mean - 3 sigma | above 0 ns | 0.39 ns | fs 85 C (0.60 ns at sf -40 C) | slice | met |
 | read_slice_data (project): wrong DOUT or latch input in the slice read | 0 | 0 | ss, sf -40 C, ss, fs 85 C | slice | met |
-| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 7.8 | sf -40 C | slice | met |
-| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.35 ns | ff 85 C (least of 30 samples) | slice | met |
+| write_pulse (project): far-end WWL width over the worst cell's flip time, mean - 3 sigma | at least 3 | 13.6 | sf -40 C | slice | met |
+| write_end_order (project): far-end WWL below 0.3 V to precharge on, every sample | above 0 ns | 0.34 ns | ff 85 C (least of 30 samples) | slice | met |
 | write_end_flips (project): written and half-selected cells that flip, every sample | 0 | 0 | ff, fs 85 C | slice | met |
-| read_back_to_back (project): the second of two reads at 8 ns high and 8 ns low, margin as read_margin, nominal draw | at least 20% | 67.5%, 0 read errors | ss -40 C | slice | met |
-| read_margin_nominal (project): read_margin at the nominal draw, the row the two circuit faults aim at | at least 20% | 64.0% | sf -40 C (75.0% at ss) | slice | met |
+| read_back_to_back (project): the second of two reads at 8 ns high and 8 ns low, margin as read_margin, nominal draw | at least 20% | 79.6%, 0 read errors | ss -40 C | slice | met |
+| read_margin_nominal (project): read_margin at the nominal draw, the row the two circuit faults aim at | at least 20% | 74.3% | sf -40 C (76.9% at ss) | slice | met |
+| address_race_data, address_race_cells (project): two reads and two writes, each after a one-bit address change at the 0.5 ns setup (13 to 12, 12 to 13, 13 to 9, 9 to 8) between rows of complementary words, supply held at 1.02 V (the 120 mV square's low level) | 0 bits at DOUT, 0 wrong cells | 0, 0 | ss -40 C | slice | met |
+| address_race_order (project): RCLK or WCLK through 0.1 VDD after the old row's pre line | above 0 ns | 0.45 ns | ss -40 C | slice | met |
+| the same three rows in each of 10 fixed-seed mismatch samples | as above | 0, 0, 0.37 ns (least) | ss -40 C | slice | met |
+| address_race_200mv, address_race_200mv_cells (stretch): the same at 0.98 V, the 200 mV square's low level | 0 bits, 0 wrong cells | 0, 0 (the phase 0.36 ns after the old line) | ss -40 C | slice | met |
 | array_write_read (jerram_array alone): every word written and read on the drawn array | 0 bit errors | 0 | every corner | extracted | met |
 | jerram_array DRC, LVS | 0 errors, match | 0, match | | drawn | met |
 | rowdec_select (jerram_rowdec alone): each address's WWL and RWL above 0.9 VDD at the far end of the drawn array's load and back below 0.1 VDD, every other line below 0.1 VDD | 0 wrong lines | 0 (far-end rise 205 ps WWL, 179 ps RWL at ss; 223, 199 ps at fs 85 C) | every corner | extracted decoder | met |
@@ -83,7 +88,9 @@ x 52.8 um with its supply buses, on a cell pitch of 6.9 um x 3.28 um), jerram_ro
 um2 (23.2 um x 63.9 um, within its 25 um width), jerram_column 142 um2 (6.9 um x 20.5 um,
 placed 16 times, within its 30 um height), and jerram_bank, the three placed together at
 their floorplan origins, 10,288 um2 (140.9 um x 73.0 um); the control, the test-mode mux, the
-replica's periphery and the self-test controller are not placed with them yet.
+replica's periphery and the self-test controller are not placed with them yet. The lock now
+also holds the limits of those blocks drawn and of the whole core and macro (the fourth and
+fifth steps); their configurations stand open with every row in `signoff/pending`.
 The array's wires add 27.8 fF to a write wordline, 22.4 fF to a read wordline, 12.0 fF to a read bitline and 8 to 11 fF to a write bitline
 (notes/array-extracted-capacitance.md). The drawn decoder, driving each wordline as the drawn array loads it, raises
 the far end (10-90%) in 205 ps (WWL) and 179 ps (RWL) at ss -40 C and 223 and 199 ps at fs
@@ -94,14 +101,16 @@ out of reach after three recorded attempts each: a faster wordline costs the dec
 share of standby current, and a static sense inverter's trip at ss stays near VDD - |Vtp|
 (`notes/rowdec-edge-85c.md`, `notes/sense-trip.md`).
 
-Cost in CI (600 CPU-minutes in all, 79 min of wall on 8 cores; each bench's figure is the
-user and system time of its runs, from the kernel's process accounting joined to the run
-folders, one thread a run): macro_rw 405 (ten runs, about 40 each), startup 39, read_margin 20
-(122 runs), read_access 18, write_end 14, model_agreement 13, write_pulse 13, the drawn
-array's array_rw 13, power 12, standby 6, write_margin 5, the decoder's rowdec_select 4, the
-bank's bank_rw 3, the column's column_rw 2, and the rest (tests, layout, DRC, LVS,
-extraction, the self-test bench and flow, the faults) the remainder. The record before this
-one (483 CPU-minutes, commit d16167f) ran the periphery on its schematics.
+Cost in CI: 566 CPU-minutes in all and 75 min of wall on 8 cores (user and system time of
+the whole `.ci/run`, `/usr/bin/time -v`). The benches' runs took, in minutes of run time
+summed over each bench's runs (one thread a run; the model configuration's ten runs at once
+share the 8 cores, so each figure is above the bench's CPU time): macro_rw 471 (ten runs),
+startup 50, read_margin 29 (122 runs), address_race 22 (12 runs), read_access 21, write_pulse
+17, write_end 17, power 15, write_margin 12, standby 7, hold_snm 5 and read_back_to_back 0.5;
+model_agreement, the self-test bench and flow, the drawn blocks' configurations, the tests,
+layout and faults take the rest. The record before this one (600 CPU-minutes, 79 min, commit
+2d51d8b) gave each bench's CPU time from the kernel's process accounting, which this run did
+not have.
 
 Design notes: `notes/` (design failures with cause and fix, the crossings of the
 specification's ranges, the I_off measurement, the solver's step limit). The design
@@ -120,11 +129,13 @@ self-test controller through the stock flow (`make bist-flow`), runs `make check
 prints `signoff/pending`. The configurations run side by side, and the model's with at least ten runs at once, so that
 its ten macro_rw runs start together (`notes/ci-schedule.md`); the slices and the model's
 one-cycle core read start from the typical corner's operating point as `.nodeset` guesses
-(`make nodesets`). Recorded: the whole `.ci/run` of commit 2d51d8b passed from a clean
-clone (all five configurations SIGNOFF PASS) in 78 min 45 s wall on 8 cores and 600
-CPU-minutes (user and system time of the whole run, `/usr/bin/time -v`), within the 85
-minute and 640 CPU-minute budget of the drawn periphery and over the 30 minute and 200
-CPU-minute aim. The ten macro_rw runs took 405 of them; the drawn decoder's and columns'
+(`make nodesets`). Recorded: the whole `.ci/run` of commit d1d2bb9 passed from a clean
+clone (exit 0; jerram_array, jerram_rowdec, jerram_column and jerram_bank SIGNOFF PASS,
+jerram and the six configurations of blocks not drawn yet SIGNOFF OPEN with every open item
+in `signoff/pending`) in 75 min 0 s wall on 8 cores and 566 CPU-minutes (user and system
+time of the whole run, `/usr/bin/time -v`), within the 85 minute and 640 CPU-minute budget
+of the drawn periphery and over the 30 minute and 200 CPU-minute aim. The ten macro_rw runs
+take most of them; the drawn decoder's and columns'
 extraction adds no time points to it (`notes/periphery-extraction-cost.md`), and its 50 ps
 step limit stays (`notes/sim-step-limit.md`).
 
@@ -154,11 +165,11 @@ is not reached.
 |---|---|
 | `cells/` | one block a file: jerram_cell, jerram_array (generated by `jerram/array_netlist.py`), jerram_rowdec, jerram_predec, jerram_wldrv, jerram_pre, jerram_wdrv, jerram_sense, jerram_replica, jerram_ctrl, jerram_latch, jerram_dly, jerram_tmux, jerram_column (one column's pre, wdrv and sense), jerram_bank (the drawn array, decoder and columns, instances only), jerram_core (instances only), jerram_macro (jerram_core with the routed self-test controller, instances only) |
 | `layout/` | the drawing scripts of jerram_array, jerram_rowdec and jerram_column, the placement script of jerram_bank, and their plot |
-| `benches/` | plain hand-written ngspice decks and the self-test controller's Icarus bench; the macro benches include stimulus files that `jerram/benchgen.py` writes to `tests/cases/` (`make benches`), and the row slice and the core read include their typical operating point as `.nodeset` guesses, which `jerram/nodeset.py` writes there (`make nodesets`, outside CI) |
+| `benches/` | plain hand-written ngspice decks and the self-test controller's Icarus bench; the macro benches include stimulus files that `jerram/benchgen.py` writes to `tests/cases/` (`make benches`), and the slices and the core read include their typical operating point as `.nodeset` guesses, which `jerram/nodeset.py` writes there (`make nodesets`, outside CI) |
 | `model/` | the timed SystemVerilog model of the macro and its one-read Icarus bench |
 | `rtl/` | the March C- self-test controller (SystemVerilog) |
 | `flow/` | the controller's stock OpenROAD flow script, its constraints and settings, and the routed netlist's SPICE writer |
-| `signoff/` | `jerram.toml` (kind models) and `jerram_array.toml` (kind analog, the drawn array), their locked limits, `pending`; `jerram_rowdec.toml`, `jerram_column.toml` and `jerram_bank.toml` (kind analog) with their locked limits, for the drawn decoder, the drawn column periphery and the bank that places them with the array |
+| `signoff/` | `jerram.toml` (kind models) and `jerram_array.toml` (kind analog, the drawn array), their locked limits, `pending`; `jerram_rowdec.toml`, `jerram_column.toml` and `jerram_bank.toml` (kind analog) with their locked limits, for the drawn decoder, the drawn column periphery and the bank that places them with the array; `jerram_ctrl.toml`, `jerram_tmux.toml`, `jerram_replica.toml`, `jerram_din.toml`, `jerram_core.toml` and `jerram_macro.toml`, which include the locked limits of blocks not drawn yet, each row of them in `pending` |
 | `sweeps/` | configurations for runs outside CI (the crossings) |
 | `jerram/` | product code: butterfly margin extraction, the layout rule check (LU.b, wide-metal spacing), the array netlist and stimulus generators, the model's parameter extraction (model_agreement), the self-test bench's runner, the operating-point guesses, the datasheet's tables and plots, the demo and the phase sweep |
 | `tests/` | tests of the product code; `tests/cases/` test inputs the project writes, `tests/faults/` the planted faults |

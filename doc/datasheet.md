@@ -29,6 +29,9 @@ inverter) trips, DONE starts a fixed sense-enable pulse, the output latches load
 sensed data and close at the pulse's fall, and only then does the wordline fall and
 precharge return. A write raises the write wordline of word A for a time set by a delay
 line, and precharge returns only after the far end of the wordline is below threshold.
+Both wordline clocks wait after CLK's rise for a replica of the decoder's slowest address
+path, so the previous address's row is down before the new row's wordline rises, even when
+a single address bit changes at the setup edge.
 
 ## Pins
 
@@ -70,10 +73,10 @@ DOUT ===========================X====== new word, holds =========
 |---|---|---|
 | clock period | 20 ns (50 MHz) | every macro bench |
 | CLK high and low phase | at least 8 ns each (40 to 60% duty) | every macro bench runs with 8 ns high |
-| shortest cycle, read after read | 16 ns (8 ns high, 8 ns low): at ss 1.08 V -40 C the replica bitline is back at 90% of VDD 5.8 ns after the first CLK rise, as the data bitline is, and the second read's margin is 78.6% against 78.3% for the first | `read_back_to_back`, ss -40 C, nominal draw, slice (`signoff sim`, 2026-12-26) |
-| setup of CEN, WEN, A, DIN to CLK rise | 0.5 ns | every macro bench holds each input valid only from 0.5 ns before to 0.3 ns after each rise, the complement otherwise (macro_rw at every corner, extracted) |
+| shortest cycle, read after read | 16 ns (8 ns high, 8 ns low): at ss 1.08 V -40 C the replica bitline is back at 90% of VDD 6.7 ns after the first CLK rise, as the data bitline is, and the second read's margin is 79.6% against 66.9% for the first | `read_back_to_back`, ss -40 C, nominal draw, slice |
+| setup of CEN, WEN, A, DIN to CLK rise | 0.5 ns | every macro bench holds each input valid only from 0.5 ns before to 0.3 ns after each rise, the complement otherwise (macro_rw at every corner, extracted); `address_race` changes one address bit at that edge (ss, 1.02 V, slice with the extracted decoder) |
 | hold of the same after CLK rise | 0.3 ns | as above |
-| read access, CLK rise to DOUT 50% into 20 fF | at most 6 ns; 3.24 ns at ss 1.08 V 85 C, 3.18 ns at -40 C | `read_access`, extracted |
+| read access, CLK rise to DOUT 50% into 20 fF | at most 6 ns; 3.77 ns at ss 1.08 V 85 C, 3.72 ns at -40 C | `read_access`, extracted |
 | DOUT after a write or idle cycle | no change | `macro_rw` row dout_holds, every corner, extracted |
 
 The self-test controller launches its test port on CLK's fall, about 10 ns from either
@@ -90,8 +93,9 @@ access limit.
 | sf | slow N, fast P | 1.08 V | -40 C | typical |
 | fs | fast N, slow P | 1.08 V | 85 C | typical |
 
-The functional rows run with a 120 mV peak-to-peak, 130 MHz square disturbance on VDD
-behind 2 ohm (200 mV as a stretch row), the noise of the CPU core beside the macro.
+The functional rows run with a 120 mV peak-to-peak, 130 MHz square disturbance centred on
+VDD behind 2 ohm, so the supply at the macro swings 60 mV either side of VDD (100 mV either
+side in the 200 mV stretch row), the noise of the CPU core beside the macro.
 
 ## Results
 
@@ -99,17 +103,19 @@ behind 2 ohm (200 mV as a stretch row), the noise of the CPU core beside the mac
 |---|---|---|---|---|
 | bit errors, 16 writes then 16 reads and a read-write-idle-read tail, 50 MHz, 120 mV disturbance | 0 | 0 of 576 strobed bits | every corner | extracted |
 | the same with 200 mV (stretch) | 0 | 0 | every corner | extracted |
-| read access | at most 6 ns (stretch 4 ns) | 3.24 ns | ss 85 C | extracted |
+| reads and writes after a one-bit address change at the setup edge, supply held at 1.02 V (the 120 mV square's low level): bit errors, wrong cells | 0 | 0, 0 (nominal and 10 mismatch samples); RCLK or WCLK 0.37 ns or more after the old row's pre line | ss -40 C | slice |
+| the same at 0.98 V, the 200 mV square's low level (stretch) | 0 | 0, 0; the phase 0.36 ns after the old line | ss -40 C | slice |
+| read access | at most 6 ns (stretch 4 ns) | 3.77 ns | ss 85 C | extracted |
 | hold static noise margin at 1.08 V, mean - 3 sigma | at least 150 mV | 365 mV | ff 85 C | schematic, one cell |
 | write margin (VDD - WWL at the flip), mean - 3 sigma | at least 150 mV | 243 mV | sf -40 C | schematic, one cell |
-| standby current, CLK low, CEN high | at most 3 uA | 2.783 uA with the controller | ff 1.32 V 85 C | extracted |
-| average power, alternating writes and reads | at most 220 uW | 150 uW (3.01 pJ a cycle) | tt 1.2 V 27 C | extracted |
+| standby current, CLK low, CEN high | at most 3 uA | 2.800 uA with the controller | ff 1.32 V 85 C | extracted |
+| average power, alternating writes and reads | at most 220 uW | 160 uW (3.20 pJ a cycle) | tt 1.2 V 27 C | extracted |
 | start-up faults after a 1 us supply ramp with CLK low | 0 | 0 | every corner | extracted |
-| read margin, (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma | at least 20% | 40.4% | fs 85 C | slice |
-| SAE after the data column's latch input, mean - 3 sigma | above 0 | 0.40 ns | fs 85 C | slice |
-| write wordline width over the slowest cell's flip time, mean - 3 sigma | at least 3 | 7.8 | sf -40 C | slice |
-| far-end WWL off before precharge returns, every sample | above 0 | 0.35 ns | ff 85 C | slice |
-| model read access against the transistors | within 15% | 2.9% | ff | model against extracted |
+| read margin, (t_DONE - t_data) / (t_data - t_RWL), mean - 3 sigma | at least 20% | 37.3% | fs 85 C | slice |
+| SAE after the data column's latch input, mean - 3 sigma | above 0 | 0.39 ns | fs 85 C | slice |
+| write wordline width over the slowest cell's flip time, mean - 3 sigma | at least 3 | 13.6 | sf -40 C | slice |
+| far-end WWL off before precharge returns, every sample | above 0 | 0.34 ns | ff 85 C | slice |
+| model read access against the transistors | within 15% | 2.3% | ff | model against extracted |
 | self-test bench failures | 0 | 0 of 5,408 faults missed | | model (Icarus) |
 | controller setup and hold slack, slow and fast, 5% derate | at least 0 | 0.464 ns, 0.118 ns | | routed (OpenSTA) |
 | controller route and antenna violations | 0 | 0 | | routed (OpenROAD) |
@@ -147,16 +153,18 @@ rise in plain procedural code, and a violation drives X into the store or onto D
 
 | corner | model | transistors | error | t_clk_rwl | replica term | t_det | t_done_sae | t_sae_dout |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.921 ns | 1.969 ns | 2.4% | 0.608 / 0.606 | 0.338 / 0.372 | 0.457 / 0.457 | 0.157 / 0.156 | 0.361 / 0.378 |
-| ss | 3.087 ns | 3.164 ns | 2.4% | 0.929 / 0.928 | 0.597 / 0.643 | 0.769 / 0.769 | 0.250 / 0.245 | 0.542 / 0.578 |
-| ff | 1.401 ns | 1.444 ns | 2.9% | 0.461 / 0.460 | 0.238 / 0.267 | 0.321 / 0.322 | 0.113 / 0.114 | 0.267 / 0.281 |
-| sf | 2.444 ns | 2.508 ns | 2.6% | 0.756 / 0.755 | 0.480 / 0.523 | 0.577 / 0.577 | 0.196 / 0.194 | 0.434 / 0.458 |
-| fs | 2.442 ns | 2.507 ns | 2.6% | 0.773 / 0.772 | 0.419 / 0.464 | 0.589 / 0.590 | 0.204 / 0.201 | 0.456 / 0.480 |
+| tt | 2.270 ns | 2.317 ns | 2.0% | 0.953 / 0.954 | 0.338 / 0.372 | 0.460 / 0.457 | 0.158 / 0.156 | 0.361 / 0.378 |
+| ss | 3.643 ns | 3.720 ns | 2.1% | 1.486 / 1.485 | 0.597 / 0.643 | 0.768 / 0.769 | 0.251 / 0.246 | 0.542 / 0.577 |
+| ff | 1.652 ns | 1.691 ns | 2.3% | 0.706 / 0.706 | 0.238 / 0.267 | 0.319 / 0.319 | 0.120 / 0.121 | 0.268 / 0.277 |
+| sf | 2.881 ns | 2.946 ns | 2.2% | 1.194 / 1.193 | 0.480 / 0.523 | 0.577 / 0.578 | 0.196 / 0.194 | 0.434 / 0.459 |
+| fs | 2.872 ns | 2.932 ns | 2.0% | 1.198 / 1.199 | 0.419 / 0.464 | 0.594 / 0.590 | 0.204 / 0.202 | 0.457 / 0.477 |
 
 Terms are model / transistor waveform, in ns (`model_agreement` in the clean-clone CI
-of commit 2d51d8b, drawn array, decoder and columns extracted; the limit is 15% at every
+of commit d1d2bb9, drawn array, decoder and columns extracted; the limit is 15% at every
 corner). The model reads short at every corner, mostly in the replica term, because its
-currents are averaged over the swing.
+currents are averaged over the swing. The model file's default parameters are this run's
+typical-corner ones (the tt row); each other corner's come from `model_agreement` at that
+corner, which passes them in.
 
 ## Self-test
 
@@ -203,23 +211,24 @@ corner, and again at ss and ff on jerram_macro, which places both; `notes/test-m
 ## Power
 
 Split by block from the benches' own 0 V sources, with the drawn array, decoder and
-columns extracted (clean-clone CI of commit 2d51d8b). Standby includes the routed self-test
+columns extracted (clean-clone CI of commit d1d2bb9). Standby includes the routed self-test
 controller held in reset; average power is without it, as the specification asks.
 
 | block | standby, ff 1.32 V 85 C | average power, tt 1.2 V 27 C |
 |---|---|---|
-| control, input latches and test mux | 0.333 uA | 69.2 uW |
-| decoder and wordline drivers | 0.169 uA | 35.7 uW |
-| array and replica cells | 0.442 uA | 1.8 uW |
-| column periphery and replica periphery (in standby with the array cells' leakage into the precharged bitlines, about 0.22 uA: 0.14 uA write access, 0.09 uA read buffers) | 0.388 uA | 43.7 uW |
+| control, input latches, test mux and decoder replica | 0.346 uA | 79.0 uW |
+| decoder and wordline drivers | 0.173 uA | 35.5 uW |
+| array and replica cells | 0.442 uA | 1.9 uW |
+| column periphery and replica periphery (in standby with the array cells' leakage into the precharged bitlines, about 0.22 uA: 0.14 uA write access, 0.09 uA read buffers) | 0.388 uA | 43.4 uW |
 | self-test controller (routed, 21 flops, fill without decaps) | 1.452 uA | not included |
-| total | 2.783 uA | 150.4 uW |
+| total | 2.800 uA | 159.8 uW |
 
 Average power rose from 110 uW with the periphery's estimated wires to 150 uW with the
 drawn decoder and columns: their extracted lines (the predecoder lines at 28 to 35 fF
 against 10.5 fF, SAE, PRE_B and WE at about 65 to 70 fF along the columns) and the stronger
 SAE buffer and input-latch outputs they needed (`notes/sae-drawn-column-load.md`,
-`notes/decoder-address-race.md`).
+`notes/decoder-address-race.md`). The decoder replica, which switches its pre line's load
+on every cycle, and the wider predecoder add about 10 uW (`notes/decoder-one-bit-race.md`).
 
 The controller is above the 1.2 uA share of the leakage budget it was given, and the array,
 counted with its cells' leakage into the precharged bitlines (about 0.67 uA, or 0.58 uA with
