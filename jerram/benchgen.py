@@ -7,7 +7,9 @@ bench, the pins' sources and the pattern's timing and expected words as .csparam
 lines; the decks in benches/ are written by hand and include these files. For the
 standby and test_mode benches, which run jerram_macro, it also writes
 tests/cases/standby_state.inc, the stored words set with .ic on every cell's Q and QB,
-and the bank_rw bench's tests/cases/bank_rw_state.inc.
+and the bank_rw bench's tests/cases/bank_rw_state.inc. The address_race slice takes its
+pins from the same logic, each address held from one operation to the next so that one
+bit changes at each setup edge, and its cells from tests/cases/address_race_cells.inc.
 
 Pin timing follows the architecture's timing budget: CLK rises every 20 ns (50 MHz)
 and stays high 8 ns, the shortest high phase allowed; each input holds its valid value
