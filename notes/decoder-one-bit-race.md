@@ -17,4 +17,6 @@ Tried first: a second replica for the new line's rise behind a NOR read 4.31 ns 
 over the 4 ns stretch; the falling replica alone about 4.0 ns (slice estimate).
 After: the phase follows the old line by 0.45 ns at 1.02 V and 0.36 ns at 0.98 V, 0.37 to
 0.48 ns over 10 samples; read access 3.77 ns at ss 85 C, 3.72 ns at -40 C (was 3.24, 3.18);
-model agreement 2.0 to 2.3% (tt, ss, ff). All from `signoff sim`, extracted decoder and column.
+model agreement 2.0 to 2.3% (tt, ss, ff). All from `signoff sim`, extracted decoder and column,
+and repeated by the clean-clone CI of commit d1d2bb9. The filed case on jerram_macro with the
+120 and 200 mV squares at ss, run by hand once, read right, the old RWL at most 9 mV.
