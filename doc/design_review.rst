@@ -82,14 +82,16 @@ costs a landing; *low* costs margin or time only.
      - Re-split budget; fill without decaps; standby bench with a 0 V source per block.
      - ``standby`` with the routed controller prints its share beside the core's blocks
        (extracted array, CI): 1.45 uA against its 1.2 uA share, 2.67 uA in all against
-       3 uA (pending ``standby_bist_share``).
+       3 uA (pending ``standby_bist_share``); latest, clean-clone CI of commit d1d2bb9: 1.452
+       of 2.800 uA.
    * - R9
      - About 24 whole-macro transients at 2 s per simulated ns make CI about an hour.
      - medium
      - Step limit set by the circuit, ``.save`` of measured nodes, one thread a run.
      - The whole ``.ci/run`` wall time and macro_rw's s/ns in the README: clean-clone CI of
        commit d16167f, 63 min 4 s and 483 CPU-minutes, macro_rw 2.8 s of CPU per simulated
-       ns (extracted array; over the aim: pending ``ci_time``, ``sim_speed``).
+       ns (extracted array; over the aim: pending ``ci_time``, ``sim_speed``); latest, commit
+       d1d2bb9 with the drawn periphery: 75 min 0 s and 566 CPU-minutes.
    * - R10
      - Writing a 1 over a 0: the undriven write bitline droops to about 0.65 V (ss -40 C)
        while WWL is on, so the written node is held by the weak pull-up alone.
@@ -126,7 +128,9 @@ costs a landing; *low* costs margin or time only.
      - Mismatch rows on column and row slices, at most about 30 CPU-minutes together, run at
        exactly the named conditions.
      - CI's CPU-minutes per row in the README: the three rows cost 34 in the clean-clone CI
-       of commit d16167f (pending ``slice_cost``).
+       of commit d16167f (pending ``slice_cost``); in that of commit d1d2bb9 their runs took
+       29, 17 and 17 minutes of run time (no process accounting there), and address_race's
+       mismatch row 12 runs, 21.5 minutes.
    * - R15
      - Icarus ignores $setuphold, so a hold violation on the test port passes the self-test
        bench by event order.
@@ -156,7 +160,8 @@ costs a landing; *low* costs margin or time only.
        (notes/ci-schedule.md).
      - The clean-clone ``.ci/run`` of commit d16167f: 63 min 4 s on 8 cores and 483
        CPU-minutes, within the 75 minute and 560 CPU-minute budget (README, with each
-       bench's CPU-minutes).
+       bench's CPU-minutes); latest, commit d1d2bb9 with the drawn periphery: 75 min 0 s and
+       566 CPU-minutes, within the 85 minute and 640 CPU-minute budget.
    * - R18, R22
      - The replica bitline, with its 61 fF MIM load, precharged through a data column's
        0.3 um device: 3.46 ns to 90% against 1.28 ns for a data bitline (ss -40 C), and no
